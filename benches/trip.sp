@@ -1,0 +1,62 @@
+* Hemtrip trip threshold at code 8, after calibration and at midscale trim
+
+.include sensor_fixture.spice
+
+* One transient holds both measurements, since the logic's co-simulation
+* can't be started twice in one ngspice session and a mismatch sample lives
+* only as long as the session. The search comes first, then RST_N pulses with
+* TRIM_LOAD high and midscale on TRIM_I.
+.param rise=2n
+vvdd vdd 0 {vdd}
+vrst rst_src 0 pwl(0 0 5u 0 {5u+rise} {vdd} 292u {vdd} {292u+rise} 0 295u 0 {295u+rise} {vdd})
+vload load_src 0 pwl(0 0 291u 0 {291u+rise} {vdd} 305u {vdd} {305u+rise} 0)
+vtrimi5 trimi5_src 0 {vdd}
+vtrimi4 trimi4_src 0 0
+vtrimi3 trimi3_src 0 0
+vtrimi2 trimi2_src 0 0
+vtrimi1 trimi1_src 0 0
+vtrimi0 trimi0_src 0 0
+vcode4 code4_src 0 0
+vcode3 code3_src 0 {vdd}
+vcode2 code2_src 0 0
+vcode1 code1_src 0 0
+vcode0 code0_src 0 0
+vtest test_src 0 pwl(0 0 62u 0 {62u+rise} {vdd})
+vblank blank_src 0 pwl(0 0 75u 0 {75u+rise} {vdd} 85u {vdd} {85u+rise} 0
++ 290u 0 {290u+rise} {vdd} 330u {vdd} {330u+rise} 0)
+
+* Trimmed ramp 0.9 to 1.1 of 32 uA in 190 us (33.7 nA/us), untrimmed ramp 0.8
+* to 1.2 in 200 us. The comparator's lag grows as the square root of the rate.
+idomain vddd vgnd pwl(0 0 75u 0 76u 28.8u 95u 28.8u 285u 35.2u 290u 35.2u 291u 0
++ 320u 0 321u 25.6u 340u 25.6u 540u 38.4u)
+
+.control
+save v(vdd) v(pass_fail) v(iref)
+tran 0.1u 545u 0 0.5u
+meas tran supply find v(vdd) at=60u
+let half = supply/2
+meas tran v_iref find v(iref) at=90u
+
+let crossing = -1
+meas tran crossing when v(pass_fail)=$&half rise=1 td=96u
+if (crossing gt 96u) and (crossing lt 285u)
+  let trip_ua = 28.8 + (35.2 - 28.8)*(crossing - 95u)/190u
+  let error_pct = (trip_ua/32 - 1)*100
+  print trip_ua
+  print error_pct
+else
+  echo "error_pct = none"
+end
+
+let crossing_untrimmed = -1
+meas tran crossing_untrimmed when v(pass_fail)=$&half rise=1 td=341u
+if (crossing_untrimmed gt 341u) and (crossing_untrimmed lt 540u)
+  let untrimmed_ua = 25.6 + (38.4 - 25.6)*(crossing_untrimmed - 340u)/200u
+  let untrimmed_error_pct = (untrimmed_ua/32 - 1)*100
+  print untrimmed_ua
+  print untrimmed_error_pct
+else
+  echo "untrimmed_error_pct = none"
+end
+print v_iref
+.endc

@@ -1,0 +1,125 @@
+* Each threshold bit's units are one device: its error is the sum of the
+* units', which the kit draws from the total area alike.
+.subckt hemtrip_dac VDD VSS X VBP VCASP VBN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CODE0 CODE1 CODE2 CODE3 CODE4
+* input complements
+XITRIM0P TRIM0B TRIM0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XITRIM0N TRIM0B TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XITRIM1P TRIM1B TRIM1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XITRIM1N TRIM1B TRIM1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XITRIM2P TRIM2B TRIM2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XITRIM2N TRIM2B TRIM2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XITRIM3P TRIM3B TRIM3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XITRIM3N TRIM3B TRIM3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XITRIM4P TRIM4B TRIM4 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XITRIM4N TRIM4B TRIM4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XITRIM5P TRIM5B TRIM5 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XITRIM5N TRIM5B TRIM5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XICODE0P CODE0B CODE0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XICODE0N CODE0B CODE0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XICODE1P CODE1B CODE1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XICODE1N CODE1B CODE1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XICODE2P CODE2B CODE2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XICODE2N CODE2B CODE2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XICODE3P CODE3B CODE3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XICODE3N CODE3B CODE3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XICODE4P CODE4B CODE4 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XICODE4N CODE4B CODE4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* trim base, 96 LSB, s(0) 0.75
+XTB1 SUM VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1  ; unit, 64 LSB
+XTB2 B1 VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1  ; two units in series, 32 LSB
+XTB3 SUM VBP B1 VDD sg13_lv_pmos w=1u l=4u ng=1
+* trim ladder, M-2M of units
+* one composite unit from VDD, split in halves at each node, exact for matched units
+* trim bit 5, 32 LSB
+XT5A M5 VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1  ; 2M branch
+XT5B L5 VBP M5 VDD sg13_lv_pmos w=1u l=4u ng=1
+XS5A SUM TRIM5B L5 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  ; steer to the sum
+XS5B VSS TRIM5 L5 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  ; steer to ground, keeps the ladder still
+XR5 A4 VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1  ; M series unit
+* trim bit 4, 16 LSB
+XT4A M4 VBP A4 VDD sg13_lv_pmos w=1u l=4u ng=1  ; 2M branch
+XT4B L4 VBP M4 VDD sg13_lv_pmos w=1u l=4u ng=1
+XS4A SUM TRIM4B L4 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  ; steer to the sum
+XS4B VSS TRIM4 L4 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  ; steer to ground, keeps the ladder still
+XR4 A3 VBP A4 VDD sg13_lv_pmos w=1u l=4u ng=1  ; M series unit
+* trim bit 3, 8 LSB
+XT3A M3 VBP A3 VDD sg13_lv_pmos w=1u l=4u ng=1  ; 2M branch
+XT3B L3 VBP M3 VDD sg13_lv_pmos w=1u l=4u ng=1
+XS3A SUM TRIM3B L3 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  ; steer to the sum
+XS3B VSS TRIM3 L3 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  ; steer to ground, keeps the ladder still
+XR3 A2 VBP A3 VDD sg13_lv_pmos w=1u l=4u ng=1  ; M series unit
+* trim bit 2, 4 LSB
+XT2A M2 VBP A2 VDD sg13_lv_pmos w=1u l=4u ng=1  ; 2M branch
+XT2B L2 VBP M2 VDD sg13_lv_pmos w=1u l=4u ng=1
+XS2A SUM TRIM2B L2 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  ; steer to the sum
+XS2B VSS TRIM2 L2 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  ; steer to ground, keeps the ladder still
+XR2 A1 VBP A2 VDD sg13_lv_pmos w=1u l=4u ng=1  ; M series unit
+* trim bit 1, 2 LSB
+XT1A M1 VBP A1 VDD sg13_lv_pmos w=1u l=4u ng=1  ; 2M branch
+XT1B L1 VBP M1 VDD sg13_lv_pmos w=1u l=4u ng=1
+XS1A SUM TRIM1B L1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  ; steer to the sum
+XS1B VSS TRIM1 L1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  ; steer to ground, keeps the ladder still
+XR1 A0 VBP A1 VDD sg13_lv_pmos w=1u l=4u ng=1  ; M series unit
+* trim bit 0, 1 LSB
+XT0A M0 VBP A0 VDD sg13_lv_pmos w=1u l=4u ng=1  ; 2M branch
+XT0B L0 VBP M0 VDD sg13_lv_pmos w=1u l=4u ng=1
+XS0A SUM TRIM0B L0 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  ; steer to the sum
+XS0B VSS TRIM0 L0 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  ; steer to ground, keeps the ladder still
+XTT1 M VBP A0 VDD sg13_lv_pmos w=1u l=4u ng=1  ; 2M termination, 1 LSB to ground
+XTT2 VSS VBP M VDD sg13_lv_pmos w=1u l=4u ng=1
+* sum diode and copy, 1:1, cascoded
+* stacked diodes give the copy's bottom unit the diode's V_DS, NMOS units gain 20 % from 0.3 to 0.8 V
+XND1 NS NS VSS VSS sg13_lv_nmos w=1u l=4u ng=1  ; 2 units at 250 nA x s
+XNT1 SUM SUM NS VSS sg13_lv_nmos w=1u l=4u ng=1  ; cascode diode, same units
+XND2 NS NS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XNT2 SUM SUM NS VSS sg13_lv_nmos w=1u l=4u ng=1
+* a tenth unit, 10 units in series, takes out the ladder's 5 % gain at 0.6 V
+XNE1 NS NS NE1 VSS sg13_lv_nmos w=1u l=4u ng=1
+XNE2 NE1 NS NE2 VSS sg13_lv_nmos w=1u l=4u ng=1
+XNE3 NE2 NS NE3 VSS sg13_lv_nmos w=1u l=4u ng=1
+XNE4 NE3 NS NE4 VSS sg13_lv_nmos w=1u l=4u ng=1
+XNE5 NE4 NS NE5 VSS sg13_lv_nmos w=1u l=4u ng=1
+XNE6 NE5 NS NE6 VSS sg13_lv_nmos w=1u l=4u ng=1
+XNE7 NE6 NS NE7 VSS sg13_lv_nmos w=1u l=4u ng=1
+XNE8 NE7 NS NE8 VSS sg13_lv_nmos w=1u l=4u ng=1
+XNE9 NE8 NS NE9 VSS sg13_lv_nmos w=1u l=4u ng=1
+XNE10 NE9 NS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XNC1 NC NS VSS VSS sg13_lv_nmos w=1u l=4u ng=1  ; 2 units, 1:1 with the sum
+XNCT1 VBT SUM NC VSS sg13_lv_nmos w=1u l=4u ng=1
+XNC2 NC NS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XNCT2 VBT SUM NC VSS sg13_lv_nmos w=1u l=4u ng=1
+* master diode
+XMM1 MA VBT VDD VDD sg13_lv_pmos w=1u l=4u ng=1  ; 2 units, 250 nA x s halves the settling
+XMM2 MA VBT VDD VDD sg13_lv_pmos w=1u l=4u ng=1
+XMMC VBT VCASP MA VDD sg13_lv_pmos w=2u l=1u ng=2  ; 1 um fingers at 125 nA, as the threshold cascodes
+* threshold bit 0, 1 unit
+XU0 P0 VBT VDD VDD sg13_lv_pmos w=1u l=4u ng=1  ; unit of 125 nA in one device
+XC0 X CG0 P0 VDD sg13_lv_pmos w=1u l=1u ng=1  ; 125 nA a 1 um finger, density of the reference cascode
+XG0N VCASP CODE0 CG0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XG0P VCASP CODE0B CG0 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XG0U CG0 CODE0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  ; off pull-up
+* threshold bit 1, 2 units
+XU1 P1 VBT VDD VDD sg13_lv_pmos w=2u l=4u ng=2  ; 2 units of 125 nA in one device
+XC1 X CG1 P1 VDD sg13_lv_pmos w=2u l=1u ng=2  ; 125 nA a 1 um finger, density of the reference cascode
+XG1N VCASP CODE1 CG1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XG1P VCASP CODE1B CG1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XG1U CG1 CODE1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  ; off pull-up
+* threshold bit 2, 4 units
+XU2 P2 VBT VDD VDD sg13_lv_pmos w=4u l=4u ng=4  ; 4 units of 125 nA in one device
+XC2 X CG2 P2 VDD sg13_lv_pmos w=4u l=1u ng=4  ; 125 nA a 1 um finger, density of the reference cascode
+XG2N VCASP CODE2 CG2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XG2P VCASP CODE2B CG2 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XG2U CG2 CODE2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  ; off pull-up
+* threshold bit 3, 8 units
+XU3 P3 VBT VDD VDD sg13_lv_pmos w=8u l=4u ng=8  ; 8 units of 125 nA in one device
+XC3 X CG3 P3 VDD sg13_lv_pmos w=8u l=1u ng=8  ; 125 nA a 1 um finger, density of the reference cascode
+XG3N VCASP CODE3 CG3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XG3P VCASP CODE3B CG3 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XG3U CG3 CODE3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  ; off pull-up
+* threshold bit 4, 16 units
+XU4 P4 VBT VDD VDD sg13_lv_pmos w=16u l=4u ng=16  ; 16 units of 125 nA in one device
+XC4 X CG4 P4 VDD sg13_lv_pmos w=16u l=1u ng=16  ; 125 nA a 1 um finger, density of the reference cascode
+XG4N VCASP CODE4 CG4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XG4P VCASP CODE4B CG4 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XG4U CG4 CODE4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  ; off pull-up
+.ends hemtrip_dac

@@ -1,0 +1,144 @@
+// Hemtrip control: calibration, arming and the footer gates.
+//
+// After each reset the sensor calibrates. The footer carries the domain, the
+// calibration source feeds the sense diode, the threshold code is forced to 8
+// and a six-bit successive-approximation search sets the trim (or TRIM_I is
+// loaded while TRIM_LOAD is high). In test mode the logic arms once the bias has
+// settled and BLANK has been seen high, and only a BLANK falling edge that finds
+// it armed opens the footer. BLANK rising, TEST falling and RST_N falling close
+// the footer through gates alone, without waiting for a clock edge.
+`timescale 1ns / 1ps
+
+module hemtrip_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       test,
+    input  logic       blank,
+    input  logic [4:0] code,
+    input  logic       trim_load,
+    input  logic [5:0] trim_i,
+    input  logic       cmp,
+    output logic       foot_on,
+    output logic       iso_on,
+    output logic       cal_on,
+    output logic       bias_en,
+    output logic [4:0] dac_code,
+    output logic [5:0] trim,
+    output logic       cal_done,
+    output logic       sensing
+);
+
+    localparam int SETTLE_CYCLES = 6;
+    localparam int BIT_CYCLES = 8;
+    localparam int BIAS_CYCLES = 8;
+    localparam logic [4:0] CAL_CODE = 5'd8;
+
+    // Reset synchroniser
+    logic [1:0] reset_sync;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) reset_sync <= '0;
+        else reset_sync <= {reset_sync[0], 1'b1};
+    wire reset_done = reset_sync[1];
+
+    // TEST synchroniser, cleared at once by TEST low so that a short low
+    // pulse between clock edges still disarms
+    wire test_clear_n = test & rst_n;
+    logic [1:0] test_sync;
+    always_ff @(posedge clk or negedge test_clear_n)
+        if (!test_clear_n) test_sync <= '0;
+        else test_sync <= {test_sync[0], 1'b1};
+    wire test_mode = test_sync[1];
+
+    typedef enum logic [1:0] {IDLE, SEARCH, LOAD, DONE} cal_state_t;
+    cal_state_t cal_state;
+    wire calibrating = cal_state != DONE;
+
+    // BLANK, TRIM_LOAD and comparator synchronisers
+    logic [1:0] blank_sync, load_sync, cmp_sync;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            blank_sync <= '0;
+            load_sync  <= '0;
+            cmp_sync   <= '0;
+        end else begin
+            blank_sync <= {blank_sync[0], blank};
+            load_sync  <= {load_sync[0], trim_load};
+            if (calibrating) cmp_sync <= {cmp_sync[0], cmp};
+        end
+
+    // Calibration
+    logic [5:0] cycle;
+    logic [2:0] bit_index;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            cal_state <= IDLE;
+            cycle     <= '0;
+            bit_index <= 3'd5;
+            trim      <= 6'b100000;
+        end else if (reset_done) begin
+            case (cal_state)
+                // The reset synchroniser's last cycle counts as the first
+                // settling cycle, so CAL_DONE rises by cycle 56
+                IDLE: begin
+                    if (load_sync[1]) cal_state <= LOAD;
+                    else cal_state <= SEARCH;
+                    cycle     <= 6'd2;
+                end
+
+                SEARCH: begin
+                    cycle <= cycle + 6'd1;
+                    if (cycle == 6'(SETTLE_CYCLES + BIT_CYCLES - 1)) begin
+                        cycle <= 6'(SETTLE_CYCLES);
+                        // Comparator high: copy above threshold, keep the bit
+                        trim[bit_index] <= cmp_sync[1];
+                        if (bit_index == 3'd0) cal_state <= DONE;
+                        else begin
+                            trim[bit_index - 3'd1] <= 1'b1;
+                            bit_index <= bit_index - 3'd1;
+                        end
+                    end
+                end
+
+                LOAD: begin
+                    trim <= trim_i;
+                    if (!load_sync[1]) cal_state <= DONE;
+                end
+
+                default: ;
+            endcase
+        end
+
+    assign cal_done = cal_state == DONE;
+
+    // Arming, held at reset whenever TEST is low
+    logic [3:0] bias_count;
+    logic       bias_ready, blank_seen;
+    always_ff @(posedge clk or negedge test_mode)
+        if (!test_mode) begin
+            bias_count <= '0;
+            bias_ready <= 1'b0;
+            blank_seen <= 1'b0;
+        end else if (cal_done) begin
+            if (!bias_ready) begin
+                bias_count <= bias_count + 4'd1;
+                bias_ready <= bias_count == 4'(BIAS_CYCLES - 1);
+            end else if (blank_sync[1]) blank_seen <= 1'b1;
+        end
+    wire armed = blank_seen;
+
+    // Sensing starts only at a BLANK falling edge that finds the logic armed
+    logic sense_edge;
+    always_ff @(negedge blank or negedge test_clear_n)
+        if (!test_clear_n) sense_edge <= 1'b0;
+        else sense_edge <= armed;
+
+    // Footer gates, closed by BLANK, TEST or RST_N alone
+    assign sensing  = sense_edge & ~blank & test & rst_n;
+    assign foot_on  = ~sensing;
+    assign iso_on   = test_mode & cal_done;
+    assign cal_on   = reset_done & calibrating;
+    assign bias_en  = (reset_done & calibrating) | (test_mode & cal_done);
+    assign dac_code = calibrating ? CAL_CODE : code;
+
+endmodule
