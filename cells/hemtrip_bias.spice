@@ -1,3 +1,4 @@
+* Hemtrip bias distribution
 .subckt hemtrip_bias VDD VSS IREF EN VBP VCASP VBN VCASN
 * enable complement
 XMI1 ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -26,4 +27,9 @@ XMCU VCASP EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1  ; off pull-up
 XMNP VCASN VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1  ; unit, 125 nA
 XMNN VCASN VCASN VSS VSS sg13_lv_nmos w=0.15u l=50u ng=1  ; near zero TC, VCASN 0.62 to 0.77 V
 XMND VCASN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1  ; off pull-down
+* bias line wires to the calibration source, DAC and comparator, estimates
+XCVBP VBP VSS cparasitic c=30f
+XCVCASP VCASP VSS cparasitic c=20f
+XCVBN VBN VSS cparasitic c=20f
+XCVCASN VCASN VSS cparasitic c=15f
 .ends hemtrip_bias

@@ -1,3 +1,4 @@
+* Hemtrip calibration source, 64 x IREF into the sense diode
 .subckt hemtrip_calsrc VDD SNS VBP VCASP CAL_ON VSS
 * CAL_ON complement
 XMI1 CALB CAL_ON VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -16,4 +17,6 @@ XMC D K S VDD sg13_lv_pmos w=128u l=0.5u ng=128  ; 250 nA a finger, as the refer
 * off switch
 * stacks a third device, the mirror alone leaks about 5 nA at ff, 70 C
 XMO SNS CALB D VDD sg13_lv_pmos w=4u l=0.5u ng=1  ; drop about 50 mV at 32 uA
+* output wire to SNS, estimate
+XCOUT SNS VSS cparasitic c=10f
 .ends hemtrip_calsrc

@@ -1,3 +1,4 @@
+* Hemtrip trim and threshold DAC
 * Each threshold bit's units are one device: its error is the sum of the
 * units', which the kit draws from the total area alike.
 .subckt hemtrip_dac VDD VSS X VBP VCASP VBN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CODE0 CODE1 CODE2 CODE3 CODE4
@@ -122,4 +123,6 @@ XC4 X CG4 P4 VDD sg13_lv_pmos w=16u l=1u ng=16  ; 125 nA a 1 um finger, density 
 XG4N VCASP CODE4 CG4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XG4P VCASP CODE4B CG4 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XG4U CG4 CODE4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  ; off pull-up
+* master gate line across the threshold units, estimate
+XCVBT VBT VSS cparasitic c=20f
 .ends hemtrip_dac

@@ -22,6 +22,9 @@ XM1B SNS SNS M1_MID VSS sg13_lv_nmos w=512u l=2u ng=64  ; keeps the lower device
 XM2A M2_MID SNS VSS VSS sg13_lv_nmos w=8u l=4u ng=2  ; 64 um2, ratio 3 sigma 3 % at tt
 XM2B COPY SNS M2_MID VSS sg13_lv_nmos w=16u l=2u ng=2
 
+* Sense node wire to the switch and calibration source, estimate
+XCSNS SNS VSS cparasitic c=30f
+
 * Copy cascode
 XM3 X VCASN COPY VSS sg13_lv_nmos w=16u l=1u ng=2  ; COPY 0.25 V at 6 uA, VCASN 0.6 V, ss_cold
 .ends hemtrip_mirror

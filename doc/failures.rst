@@ -28,3 +28,85 @@ Co-simulation can't be restarted within one ngspice session
    ports ("mismatched XSPICE/co-simulator input counts: 17/0"). Testbenches
    that need two measurements on one mismatch sample (trip, cal) now run a
    single transient, and reset or reload the logic through its own pins.
+
+A single-device sense mirror was up to 22 % off ratio
+   sg13_lv_nmos loses about 5 % of its current for 100 mV less drain voltage
+   even at 4 um length, and the copy's drain sits up to 0.35 V above V_SNS. The
+   worst untrimmed ratio error was +21.6 % at ff_hot with VCASN at 0.8 V. Each
+   unit is now a self-cascode pair with a shared gate (4/4 um below, 8/2 um
+   above), which brought the worst case to +6.3 %.
+
+The comparator's first input stage tripped too close to a rail
+   An NMOS input over a diode, and then a current-starved inverter, tripped at
+   0.32 to 0.68 V over corners. At ff_hot the trip point sat near the copy's
+   saturation limit, so after a SAR step X had too far to travel to resolve
+   0.4 % within 6 us. X now drives one gate of an NMOS pair whose other gate
+   sees an inverter replica a little above VDD/2.
+
+The copy's output resistance falls with a high cascode gate
+   Above a VCASN of about 0.65 V the copy's cascode leaves saturation near the
+   comparator's trip point, and the output resistance at 1 uA falls from
+   100 to 175 Mohm to between 10 and 36 Mohm at 0.8 V. The bias block gives
+   0.62 to 0.77 V over corners, so ss_hot sits low on this budget.
+
+Narrow trim cells moved the DAC scale by 12 % over corners
+   PMOS trim cells 0.35 um wide gave a DAC scale of +-12 % over corners,
+   because the corners' width offset weighs hardest on narrow devices. The trim
+   is now an M-2M ladder and base built only from the 1/4 um unit, and the
+   scale holds within 0.3 %.
+
+Stacked trim legs were weighted low
+   Bits built as series stacks of cells lost current to DIBL and gave steps up
+   to 1.55 LSB. The M-2M ladder gives steps of 0.99 to 1.11 LSB.
+
+NMOS copies gained 20 % with drain voltage
+   The 1/4 um NMOS unit gains about 20 % between 0.3 and 0.8 V of V_DS, so the
+   uncascoded 2:1 copy in the DAC was 24 % high. The sum diode and its copy
+   now have stacked diode-connected cascodes, and a tenth of a unit (ten units
+   in series) beside the sum diode takes out the ladder's remaining 5 %. A
+   single 40 um device overcorrected to -8 %, since long NMOS carry more current
+   than W/L predicts.
+
+An uncascoded calibration source read 3 % low
+   A unit at 0.15 V of V_DS against the reference diode at about 0.45 V gives
+   -3 %. The reference diode is now cascoded from VCASP at the same current
+   density a finger as the calibration source's cascode.
+
+The calibration source leaked 4.85 nA when off
+   The 256 mirror fingers leak at ff_hot and the cascode passes it. A series
+   PMOS off switch brings it to 0.5 nA.
+
+Transients stalled on a floating cascode bulk and on many small instances
+   A cascode whose bulk followed its source, and 256 single-finger instances on
+   one node, both stopped the transient with 'timestep too small'. The bulk is
+   tied to VDD, and the calibration source's mirror is one device of 256 unit
+   fingers.
+
+A one-unit master settled too slowly
+   The trim DAC's master diode of one unit took 2.15 us to settle a 16-LSB
+   step. Two units in the master and its copy bring it to 1.13 us.
+
+The bias lines settle in up to 9 us
+   VBP carries about 7.5 pF, most of it the calibration source's gate, and the
+   500 nA reference diode charges it with a time constant of about 1.2 us.
+   VCASP lags VBP, so the cascoded reference diode lets VBP undershoot by about
+   10 mV and recover slowly. The slowest line settles in 6.4 to 9.2 us against
+   the 5 us budget. The logic waits eight cycles after EN and then for BLANK
+   to be seen high, so sensing never starts before 10 us. This budget is still
+   open.
+
+The sensor testbenches ran 2 ms of CPU a microsecond
+   A whole-sensor transient of 80 us took 50 s. The PSP model costs about 8 us
+   a device evaluation, and the sense mirror, the calibration source and the
+   threshold DAC had 230 unit instances between them. Each of those is now one
+   device of the same total area and fingers, whose mismatch the kit draws from
+   that area just as for the sum of independent units, and the testbenches take
+   a 0.5 us maximum step. The same run now takes 25 s.
+
+Two trip samples stopped with 'timestep too small' at the comparator's flip
+   With method=gear and reltol=1e-4, sample 4 at ss_hot and sample 2 at
+   ff_hot aborted at the moment PASS_FAIL switched, reporting trouble at VGND.
+   The default reltol of 1e-3, a 0.2 us maximum step, trapezoidal integration
+   or a lower gmin each let both samples finish with the same trip to 0.001 %.
+   The testbenches now run method=gear at the default reltol, which is also the
+   fastest of these.
