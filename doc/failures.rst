@@ -103,10 +103,12 @@ The sensor testbenches ran 2 ms of CPU a microsecond
    that area just as for the sum of independent units, and the testbenches take
    a 0.5 us maximum step. The same run now takes 25 s.
 
-Two trip samples stopped with 'timestep too small' at the comparator's flip
+Runs stopped with 'timestep too small' at logic and comparator events
    With method=gear and reltol=1e-4, sample 4 at ss_hot and sample 2 at
-   ff_hot aborted at the moment PASS_FAIL switched, reporting trouble at VGND.
-   The default reltol of 1e-3, a 0.2 us maximum step, trapezoidal integration
-   or a lower gmin each let both samples finish with the same trip to 0.001 %.
-   The testbenches now run method=gear at the default reltol, which is also the
-   fastest of these.
+   ff_hot of the trip testbench aborted at the moment PASS_FAIL switched. With
+   the default reltol of 1e-3 those two finished, but func at ss_hot and three
+   other trip samples aborted instead, during the supply ramp, the start of
+   calibration and the trip itself. Trapezoidal integration with reltol=1e-4
+   finished all six runs with the same figures to 0.01 %, and so did gear with
+   reltol=1e-4 and gmin=1e-15. The testbenches use the trapezoidal setting,
+   the faster of the two.
