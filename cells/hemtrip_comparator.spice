@@ -46,4 +46,14 @@ XB1N BUF SCH VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * drives 20 fF and a buf_1 input, 1 ns edges
 XB2P CMP BUF VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XB2N CMP BUF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* Inner wires, estimates. Keep them: without them the Schmitt loop switches in
+* picoseconds and ngspice stopped with 'timestep too small' at the flip.
+XCO1 O1 VSS cparasitic c=5f
+XCMIR MIR VSS cparasitic c=5f
+XCTAIL TAIL VSS cparasitic c=5f
+XCO2 O2 VSS cparasitic c=5f
+XCSCH SCH VSS cparasitic c=5f
+XCSP SP VSS cparasitic c=5f
+XCSN SN VSS cparasitic c=5f
+XCBUF BUF VSS cparasitic c=5f
 .ends hemtrip_comparator

@@ -110,5 +110,10 @@ Runs stopped with 'timestep too small' at logic and comparator events
    other trip samples aborted instead, during the supply ramp, the start of
    calibration and the trip itself. Trapezoidal integration with reltol=1e-4
    finished all six runs with the same figures to 0.01 %, and so did gear with
-   reltol=1e-4 and gmin=1e-15. The testbenches use the trapezoidal setting,
-   the faster of the two.
+   reltol=1e-4 and gmin=1e-15. The testbenches took the trapezoidal setting,
+   but the next whole run lost five other runs the same way, at the start of
+   calibration and at the trip. Every one of them fell where the comparator's
+   Schmitt trigger flipped, whose inner nodes carried only device capacitance,
+   so the loop switched in picoseconds. With 5 fF wire estimates on the
+   comparator's inner nodes all five finished, with either integration method
+   and with the same figures to 0.01 %.
