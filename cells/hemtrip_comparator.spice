@@ -51,9 +51,9 @@ XB2N CMP BUF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XCO1 O1 VSS cparasitic c=5f
 XCMIR MIR VSS cparasitic c=5f
 XCTAIL TAIL VSS cparasitic c=5f
-XCO2 O2 VSS cparasitic c=5f
-XCSCH SCH VSS cparasitic c=5f
-XCSP SP VSS cparasitic c=5f
-XCSN SN VSS cparasitic c=5f
-XCBUF BUF VSS cparasitic c=5f
+XCO2 O2 VSS cparasitic c=10f
+XCSCH SCH VSS cparasitic c=10f
+XCSP SP VSS cparasitic c=10f
+XCSN SN VSS cparasitic c=10f
+XCBUF BUF VSS cparasitic c=10f
 .ends hemtrip_comparator

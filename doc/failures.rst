@@ -116,4 +116,9 @@ Runs stopped with 'timestep too small' at logic and comparator events
    Schmitt trigger flipped, whose inner nodes carried only device capacitance,
    so the loop switched in picoseconds. With 5 fF wire estimates on the
    comparator's inner nodes all five finished, with either integration method
-   and with the same figures to 0.01 %.
+   and with the same figures to 0.01 %. One run in the next 56 still stopped,
+   as the Schmitt trigger's input crept through its lower threshold during
+   calibration. The Schmitt trigger's inner estimates are now 10 fF, the
+   logic's input bridges have a threshold band of 0.4 to 0.6 VDD, so that a pin
+   sitting at the threshold can't toggle between Newton iterations, and the
+   testbenches went back to gear integration at reltol=1e-4.
