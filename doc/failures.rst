@@ -118,7 +118,11 @@ Runs stopped with 'timestep too small' at logic and comparator events
    comparator's inner nodes all five finished, with either integration method
    and with the same figures to 0.01 %. One run in the next 56 still stopped,
    as the Schmitt trigger's input crept through its lower threshold during
-   calibration. The Schmitt trigger's inner estimates are now 10 fF, the
-   logic's input bridges have a threshold band of 0.4 to 0.6 VDD, so that a pin
-   sitting at the threshold can't toggle between Newton iterations, and the
+   calibration. The Schmitt trigger's inner estimates are now 10 fF and the
    testbenches went back to gear integration at reltol=1e-4.
+
+A threshold band on the logic's input bridges clocked the logic twice
+   A band of 0.4 to 0.6 VDD on the bridges into the co-simulated logic, tried
+   against the same stalls, passes an unknown level while the clock's 2 ns
+   edge crosses it. Verilog takes both 0 to X and X to 1 as rising edges, and at
+   ss_hot calibration ended a cycle early. The bridges switch at VDD/2 again.
