@@ -26,7 +26,22 @@ FOOT_ON-|MF2                    |                             ^      Schmitt    
 
 Every figure below is from `signoff run signoff/hemtrip.toml` on the schematic (no layout is drawn yet), with the control logic co-simulated in Icarus and the kit's buffers at transistor level between it and the analog blocks. The logic draws no current in these runs.
 
-RESULTS_TABLE
+| Row | Limit | Result | Corner |
+|---|---|---|---|
+| Function at typical (failed checks) | 0 | 0 | tt |
+| Function at every corner (failed checks) | 0 | 0 | tt, ss_cold, ss_hot, ff_hot |
+| Trip threshold error at code 8 after calibration, mean +-3 sigma of 10 samples | +-8 % | -3.7 to +4.5 % | tt (worst) |
+| Trip threshold error at code 8, trim at midscale, mean +-3 sigma (reported) | none | -12.5 to +11.3 % | ff_hot, ss_cold |
+| Footer drop at 10 mA | 25 mV | 19.1 mV | ss_hot |
+| Virtual-ground rise at 48 uA, code 8 | 0.5 V | 0.31 V | ss_cold (worst) |
+| Decision time at 48 uA, code 8 | 5 us | 1.81 us | ss_cold (worst) |
+| Clock cycles from reset release to CAL_DONE | 64 | 55 | every corner |
+| Calibrated code against the ideal code | 1 step | 0 steps | every corner |
+| Supply current in test mode at code 8, logic excluded | 6 uA | 3.05 uA | tt |
+| Opened-footer leakage with VGND at VDD (stretch) | 300 nA | 10.6 nA | ff_hot |
+| Arming cases of the project (failed checks) | 0 | 0 | every corner |
+
+At code 8 the decision takes 1.3 to 1.8 us over corners, and VGND reaches 0.20 to 0.31 V at 48 uA and 0.30 to 0.41 V at 186 uA. The reference pin sits at 0.58 to 0.95 V. The trip testbench's ramp resolves the threshold to better than 0.25 %, since halving its rate in a run of the trip testbench at tt moved the trip from -0.03 % to -0.20 %. The model, the logic's bench and flow, and the drawn core are not built yet.
 
 Rows that are not met, and every part of the specification that is not built yet, are listed in `signoff/pending`, which CI prints.
 
