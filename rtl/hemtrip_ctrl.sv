@@ -100,6 +100,8 @@ module hemtrip_ctrl (
                     end
                 end
 
+                // TRIM_I is taken without a synchroniser, so the tester must
+                // hold it still while TRIM_LOAD is high
                 LOAD: begin
                     trim <= trim_i;
                     if (!load_sync[1]) cal_state <= DONE;
@@ -127,7 +129,9 @@ module hemtrip_ctrl (
         end
     wire armed = blank_seen;
 
-    // Sensing starts only at a BLANK falling edge that finds the logic armed
+    // Sensing starts only at a BLANK falling edge that finds the logic armed.
+    // A fall that races the arming edge may or may not start it, and SENSING
+    // tells the tester which.
     logic sense_edge;
     always_ff @(negedge blank or negedge test_clear_n)
         if (!test_clear_n) sense_edge <= 1'b0;

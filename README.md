@@ -5,21 +5,23 @@ Hemtrip is a built-in quiescent-current (IDDQ) sensor for one power-gated 1.2 V 
 The mirror, the threshold DAC and the comparator carry ratio errors of several percent, so the sensor calibrates after every reset. With the footer carrying the domain and the isolating switch open, a cascoded PMOS source pushes 64 x IREF (32 uA) into the sense diode, the code is forced to 8, and a six-bit successive-approximation search in the control logic trims the threshold unit until the comparator trips.
 
 ```
-   domain supply                        VDD
-        |                                |
-     [I_DDQ]          IREF --> bias --> calibration source, 64 x IREF --CAL_ON--+
-        |                       |  \                                            |
-  VGND -+- 200 pF               |   +-> trim DAC (6 bit) -> threshold DAC (5 bit)
-        |                       |                             | cascoded PMOS   |
-FOOT_ON-|MF1                    |                             v                 |
-        +-- MID (to VDD while sensing)                   X, high impedance --> comparator --> PASS_FAIL
-FOOT_ON-|MF2                    |                             ^      Schmitt    |
-        |       ISO_ON          |  sense diode M1   copy M2 --+ 1:32, cascoded  |
-  VSS --+--/isolating switch/-- SNS --------------------------------------------+
+      domain supply                          VDD
+            |                                 |
+         [I_DDQ]      IREF --> bias ---+--> calibration source, 64 x IREF --CAL_ON--+
+            |                          |                                           |
+ VGND ------+------ 200 pF             +--> trim DAC (6 bit) --> threshold DAC     |
+  |    |                                                       (5 bit, PMOS)       |
+  |   MF1 <-- FOOT_ON                                               |              |
+  |    +--- MID, pulled to VDD while sensing                         v              |
+  |   MF2 <-- FOOT_ON                                  X, high impedance --> comparator --> PASS_FAIL
+  |    |                                                             ^    (Schmitt)  |
+  |   VSS                                         copy M2, 1:32, cascoded             |
+  |                                                                  |              |
+  +--- isolating switch (ISO_ON) --- SNS --- sense diode M1 ----------+--------------+
 
-  control logic (SystemVerilog): synchronisers, arming, SAR, trim register
-     <-- CLK RST_N TEST BLANK CODE[4:0] TRIM_LOAD TRIM_I[5:0]
-     --> CAL_DONE TRIM_O[5:0] SENSING
+ control logic (SystemVerilog): synchronisers, arming, SAR, trim register
+   inputs  CLK RST_N TEST BLANK CODE[4:0] TRIM_LOAD TRIM_I[5:0] and the comparator
+   outputs CAL_DONE TRIM_O[5:0] SENSING and the blocks' controls
 ```
 
 ## Results
@@ -85,5 +87,6 @@ Two commands do all set-up:
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/faults/ | planted faults, each a patch applied to a copy |
 | doc/ | the design review and the design failures |
+| scripts/ | the script behind `make test` |
 
 The technique follows the clocked-bypass sensor of "Design of a Built-In Current Sensor for IDDQ Testing" (section V) and the mirror-comparison sensor of "Design of an IDDQ Test Circuit for CMOS Circuits" (section 2), both in translation.
