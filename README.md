@@ -83,7 +83,7 @@ Two commands do all set-up:
 |---|---|
 | cells/ | one SPICE subcircuit a block, with the reason for each size beside the device, and the levels above (hemtrip_core, hemtrip_analog) |
 | rtl/ | the control logic |
-| benches/ | the ngspice testbenches and the whole-sensor fixture they share |
+| benches/ | the ngspice testbenches, and the whole-sensor fixture and stimulus they share |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/faults/ | planted faults, each a patch applied to a copy |
 | doc/ | the design review and the design failures |
