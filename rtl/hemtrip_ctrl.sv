@@ -100,8 +100,9 @@ module hemtrip_ctrl (
                     end
                 end
 
-                // TRIM_I is taken without a synchroniser, so the tester must
-                // hold it still while TRIM_LOAD is high
+                // TRIM_I is taken without a synchroniser, so a tester that
+                // steps it must change it away from the rising clock edge, or
+                // one cycle may load a mixed code
                 LOAD: begin
                     trim <= trim_i;
                     if (!load_sync[1]) cal_state <= DONE;
