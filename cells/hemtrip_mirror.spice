@@ -3,7 +3,8 @@
 * triode and the wide upper one screens it from drain voltage. Keep the pair, since
 * a single sg13_lv_nmos loses 5 % of current for 100 mV less V_DS even at l=4u.
 * The units of M1 and of M2 are merged into one device each, whose mismatch the
-* kit draws from the total area as for the sum of the units. Keep VCASN near 0.6 V:
+* kit draws from the total area as for the sum of the units. The layout draws
+* M1 as two devices of 32 fingers either side of M2. Keep VCASN near 0.6 V:
 * above 0.65 V the cascode leaves saturation near the comparator trip and the
 * output resistance at 1 uA falls below 100 Mohm.
 .subckt hemtrip_mirror SNS X VCASN VSS
@@ -21,9 +22,6 @@ XM1B SNS SNS M1_MID VSS sg13_lv_nmos w=512u l=2u ng=64  ; keeps the lower device
 * Copy M2, 2 units at the centroid
 XM2A M2_MID SNS VSS VSS sg13_lv_nmos w=8u l=4u ng=2  ; 64 um2, ratio 3 sigma 3 % at tt
 XM2B COPY SNS M2_MID VSS sg13_lv_nmos w=16u l=2u ng=2
-
-* Sense node wire to the switch and calibration source, estimate
-XCSNS SNS VSS cparasitic c=30f
 
 * Copy cascode
 XM3 X VCASN COPY VSS sg13_lv_nmos w=16u l=1u ng=2  ; COPY 0.25 V at 6 uA, VCASN 0.6 V, ss_cold
