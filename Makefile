@@ -9,7 +9,7 @@ CORNER ?= tt
 
 .PHONY: all rtl venv pytest layout rules sensor test clean
 
-all: rtl
+all: rtl layout
 
 rtl: $(VVP)
 
@@ -29,16 +29,17 @@ $(VENV)/installed: requirements.txt
 pytest: venv
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# Stub until the core's drawing script lands
+# Sense core drawn with the kit's PCells, rebuilt every time since it takes seconds
 layout:
-	@test -f $(CORE_GDS) || { echo "error: $(CORE_GDS) is missing, the core is not drawn yet" >&2; exit 1; }
+	mkdir -p $(BUILD)/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -b -r layout/hemtrip_core.py
 
 # LU.b and the wide-line spacing rules on the drawn core
 rules: venv layout
 	$(PYTHON) scripts/layout_rules.py $(CORE_GDS) hemtrip_core
 
 # Whole sensor through calibration and the function sequence, figures printed
-sensor: rtl
+sensor: rtl layout
 	signoff sim signoff/hemtrip.toml func --corner $(CORNER)
 
 # Own tests and layout rules, then every configuration under signoff/, whole
