@@ -170,20 +170,20 @@ def width_of(devices):
 
 # Sense mirror, lower devices of the self-cascode, M2 at the centroid
 mirror_lower = [
-    nmos("4u", "4u", 1, "VSS", "VSS", "VSS"),
-    nmos("128u", "4u", 32, "SNS", "VSS", "M1_MID"),
-    nmos("8u", "4u", 2, "SNS", "VSS", "M2_MID"),
-    nmos("128u", "4u", 32, "SNS", "VSS", "M1_MID"),
-    nmos("4u", "4u", 1, "VSS", "VSS", "VSS"),
+    nmos("8u", "4u", 1, "VSS", "VSS", "VSS"),
+    nmos("128u", "4u", 16, "SNS", "VSS", "M1_MID"),
+    nmos("8u", "4u", 1, "SNS", "VSS", "M2_MID"),
+    nmos("128u", "4u", 16, "SNS", "VSS", "M1_MID"),
+    nmos("8u", "4u", 1, "VSS", "VSS", "VSS"),
 ]
 
 # Sense mirror, upper devices
 mirror_upper = [
-    nmos("8u", "2u", 1, "VSS", "VSS", "VSS"),
-    nmos("256u", "2u", 32, "SNS", "M1_MID", "SNS"),
-    nmos("16u", "2u", 2, "SNS", "M2_MID", "COPY"),
-    nmos("256u", "2u", 32, "SNS", "M1_MID", "SNS"),
-    nmos("8u", "2u", 1, "VSS", "VSS", "VSS"),
+    nmos("16u", "2u", 1, "VSS", "VSS", "VSS"),
+    nmos("256u", "2u", 16, "SNS", "M1_MID", "SNS"),
+    nmos("16u", "2u", 1, "SNS", "M2_MID", "COPY"),
+    nmos("256u", "2u", 16, "SNS", "M1_MID", "SNS"),
+    nmos("16u", "2u", 1, "VSS", "VSS", "VSS"),
 ]
 copy_cascode = [nmos("16u", "1u", 2, "VCASN", "COPY", "X")]
 
