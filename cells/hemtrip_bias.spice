@@ -24,8 +24,10 @@ XMCN2 VCASP VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1  ; second unit, 250 nA speed
 XMCP VCASP VCASP VDD VDD sg13_lv_pmos w=2u l=10u ng=1  ; mirror V_DS 0.11 to 0.16 V over corners
 XMCU VCASP EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1  ; off pull-up
 * VCASN
-XMNP VCASN VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1  ; unit, 125 nA
-XMNN VCASN VCASN VSS VSS sg13_lv_nmos w=0.15u l=50u ng=1  ; near zero TC, VCASN 0.62 to 0.77 V
+XMNP VCASN VBP VDD VDD sg13_lv_pmos w=4u l=4u ng=4  ; 4 units, 500 nA
+XMNC VCASN VCASN REP VSS sg13_lv_nmos w=8u l=1u ng=1  ; copy cascode replica, half of XM3 at half its trip current
+XMNRB REP REP REPM VSS sg13_lv_nmos w=8u l=2u ng=1  ; sense unit replica, as one finger of M1 at the code-8 trip
+XMNRA REPM REP VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 XMND VCASN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1  ; off pull-down
 * bias line wires to the calibration source, DAC and comparator, estimates
 XCVBP VBP VSS cparasitic c=30f
