@@ -3,6 +3,7 @@
 vvdd vdd 0 {vdd}
 ireference iref 0 500n
 rreference iref 0 1g
+creference iref 0 1p
 ven en 0 {vdd}
 xbias vdd 0 iref en vbp vcasp vbn vcasn hemtrip_bias
 

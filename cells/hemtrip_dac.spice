@@ -31,18 +31,33 @@ XTB2 B1 VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1  ; two units in series, 32 LSB
 XTB3 SUM VBP B1 VDD sg13_lv_pmos w=1u l=4u ng=1
 * trim ladder, M-2M of units
 * one composite unit from VDD, split in halves at each node, exact for matched units
+* Bits 5 and 4 build each unit from nine: three in series of three 1 um
+* fingers, the unit's W/L at nine times its area. One-unit sections gave a
+* middle step of up to 2.2 LSB over 12 mismatch samples at tt.
 * trim bit 5, 32 LSB
-XT5A M5 VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1  ; 2M branch
-XT5B L5 VBP M5 VDD sg13_lv_pmos w=1u l=4u ng=1
+XT5A1 M5A VBP VDD VDD sg13_lv_pmos w=3u l=4u ng=3  ; 2M branch, two composite units
+XT5A2 M5B VBP M5A VDD sg13_lv_pmos w=3u l=4u ng=3
+XT5A3 M5 VBP M5B VDD sg13_lv_pmos w=3u l=4u ng=3
+XT5B1 L5A VBP M5 VDD sg13_lv_pmos w=3u l=4u ng=3
+XT5B2 L5B VBP L5A VDD sg13_lv_pmos w=3u l=4u ng=3
+XT5B3 L5 VBP L5B VDD sg13_lv_pmos w=3u l=4u ng=3
 XS5A SUM TRIM5B L5 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  ; steer to the sum
 XS5B VSS TRIM5 L5 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  ; steer to ground, keeps the ladder still
-XR5 A4 VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1  ; M series unit
+XR5A1 A5A VBP VDD VDD sg13_lv_pmos w=3u l=4u ng=3  ; M series, one composite unit
+XR5A2 A5B VBP A5A VDD sg13_lv_pmos w=3u l=4u ng=3
+XR5A3 A4 VBP A5B VDD sg13_lv_pmos w=3u l=4u ng=3
 * trim bit 4, 16 LSB
-XT4A M4 VBP A4 VDD sg13_lv_pmos w=1u l=4u ng=1  ; 2M branch
-XT4B L4 VBP M4 VDD sg13_lv_pmos w=1u l=4u ng=1
+XT4A1 M4A VBP A4 VDD sg13_lv_pmos w=3u l=4u ng=3  ; 2M branch, two composite units
+XT4A2 M4B VBP M4A VDD sg13_lv_pmos w=3u l=4u ng=3
+XT4A3 M4 VBP M4B VDD sg13_lv_pmos w=3u l=4u ng=3
+XT4B1 L4A VBP M4 VDD sg13_lv_pmos w=3u l=4u ng=3
+XT4B2 L4B VBP L4A VDD sg13_lv_pmos w=3u l=4u ng=3
+XT4B3 L4 VBP L4B VDD sg13_lv_pmos w=3u l=4u ng=3
 XS4A SUM TRIM4B L4 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  ; steer to the sum
 XS4B VSS TRIM4 L4 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  ; steer to ground, keeps the ladder still
-XR4 A3 VBP A4 VDD sg13_lv_pmos w=1u l=4u ng=1  ; M series unit
+XR4A1 A4A VBP A4 VDD sg13_lv_pmos w=3u l=4u ng=3  ; M series, one composite unit
+XR4A2 A4B VBP A4A VDD sg13_lv_pmos w=3u l=4u ng=3
+XR4A3 A3 VBP A4B VDD sg13_lv_pmos w=3u l=4u ng=3
 * trim bit 3, 8 LSB
 XT3A M3 VBP A3 VDD sg13_lv_pmos w=1u l=4u ng=1  ; 2M branch
 XT3B L3 VBP M3 VDD sg13_lv_pmos w=1u l=4u ng=1
