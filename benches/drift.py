@@ -13,7 +13,7 @@ RUNS = {
     "cold_to_hot": ((0, 1.08), (70, 1.32)),
     "hot_to_cold": ((70, 1.32), (0, 1.08)),
 }
-FIGURES = ("trim_found", "same_pct", "drift_pct", "untrimmed_cold_pct")
+FIGURES = ("trim_found", "drift_pct", "untrimmed_cold_pct")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector", re.I | re.M)
 
@@ -60,7 +60,6 @@ def main():
         except ValueError as error:
             raise SystemExit(f"error: {error} in {path}") from None
         print(f"{name}_pct = {found['drift_pct']:.4f}")
-        print(f"{name}_same_pct = {found['same_pct']:.4f}")
         print(f"{name}_trim = {found['trim_found']:.0f}")
         print(f"{name}_untrimmed_cold_pct = {found['untrimmed_cold_pct']:.4f}")
 

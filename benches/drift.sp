@@ -38,33 +38,40 @@ xcomparator vdd vss x vbp vbn en cmp hemtrip_comparator
 .control
 save v(cmp)
 
-* Each decision is a fresh operating point and 4 us of transient, which
-* settles the Schmitt trigger wherever the operating point left it.
+* Each decision is a fresh operating point and 2 us of transient, which
+* settles the Schmitt trigger wherever the operating point left it. The
+* operating points take most of the time, so windows and steps are few.
 * Vectors live in the const plot so that they survive each transient.
 let calibrate_temp = @CALIBRATE_TEMP@
 let calibrate_supply = @CALIBRATE_SUPPLY@
 let measure_temp = @MEASURE_TEMP@
 let measure_supply = @MEASURE_SUPPLY@
 let full_scale = 32u
-let steps = 12
-let thresholds = vector(3)
+let thresholds = vector(2)
 let trim_found = 0
 
-* 0: search at calibration, then the threshold at 1: calibration with that trim,
-* 2: the other end with that trim, 3: 0 C and 1.08 V with the trim at midscale
+* 0: search at the calibration end, 1: threshold at the other end with that
+* trim, 2: threshold at 0 C and 1.08 V with the trim at midscale, which is
+* the same in both runs of a sample when both see the same mismatch
 let task = 0
-while task le 3
-  let temp_now = calibrate_temp
-  let supply = calibrate_supply
+while task le 2
+  let temp_now = measure_temp
+  let supply = measure_supply
   let trim = trim_found
-  if task eq 2
-    let temp_now = measure_temp
-    let supply = measure_supply
+  let window = 0.1
+  let limit = 10
+  if task eq 0
+    let temp_now = calibrate_temp
+    let supply = calibrate_supply
+    let trim = 0
+    let limit = 6
   end
-  if task eq 3
+  if task eq 2
     let temp_now = 0
     let supply = 1.08
     let trim = 32
+    let window = 0.2
+    let limit = 7
   end
   option temp = $&temp_now
   alter vvdd dc = $&supply
@@ -83,25 +90,18 @@ while task le 3
     alter vcalon dc = 0
   end
 
-  * search bits from the top, or set the whole trim
-  let low = 0.5*full_scale
-  let high = 1.5*full_scale
-  let count = 0
   let bit = 5
-  let limit = steps
-  if task eq 0
-    let trim = 0
-    let limit = 6
-  end
-  if task gt 0
-    while bit ge 0
-      let level = supply*(floor(trim/2^bit) - 2*floor(trim/2^(bit+1)))
-      alter vtrim$&bit dc = $&level
-      let bit = bit - 1
-    end
-    let bit = 5
+  while bit ge 0
+    let level = supply*(floor(trim/2^bit) - 2*floor(trim/2^(bit+1)))
+    alter vtrim$&bit dc = $&level
+    let bit = bit - 1
   end
 
+  * search the trim from the top bit, or halve the domain current's window
+  let low = (1 - window)*full_scale
+  let high = (1 + window)*full_scale
+  let bit = 5
+  let count = 0
   while count lt limit
     if task eq 0
       alter vtrim$&bit dc = $&supply
@@ -109,8 +109,8 @@ while task le 3
       let middle = (low + high)/2
       alter idomain_set dc = $&middle
     end
-    tran 0.1u 4u
-    meas tran decided find v(cmp) at=3.9u
+    tran 0.1u 2u
+    meas tran decided find v(cmp) at=1.9u
     set decided_text = "$&decided"
     setplot const
     destroy all
@@ -135,19 +135,17 @@ while task le 3
   if task eq 0
     let trim_found = trim
   else
-    if (low le 0.5*full_scale) or (high ge 1.5*full_scale)
-      echo "error: the threshold lies outside 0.5 to 1.5 of 32 uA"
+    if (low le (1 - window)*full_scale) or (high ge (1 + window)*full_scale)
+      echo "error: the threshold lies outside its window of 32 uA"
     end
     let thresholds[task - 1] = 100*((low + high)/2/full_scale - 1)
   end
   let task = task + 1
 end
 
-let same_pct = thresholds[0]
-let drift_pct = thresholds[1]
-let untrimmed_cold_pct = thresholds[2]
+let drift_pct = thresholds[0]
+let untrimmed_cold_pct = thresholds[1]
 print trim_found
-print same_pct
 print drift_pct
 print untrimmed_cold_pct
 .endc

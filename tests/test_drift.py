@@ -13,7 +13,6 @@ HEADER = ".lib models.lib mos_tt_mismatch\n.option seed=7\n.temp 27\n.param vdd=
 LOG = """
 Doing analysis at TEMP = 0.000000 and TNOM = 27.000000
 trim_found = 3.5000000000e+01
-same_pct = -4.2010000000e-01
 drift_pct = -1.2500000000e+00
 untrimmed_cold_pct = 2.7500000000e+00
 """
@@ -49,7 +48,6 @@ def test_figures_known_answer_and_sign():
     assert found["trim_found"] == 35
     assert found["drift_pct"] == pytest.approx(-1.25, abs=1e-9)
     assert found["untrimmed_cold_pct"] == pytest.approx(2.75, abs=1e-9)
-    assert found["same_pct"] == pytest.approx(-0.4201, abs=1e-9)
 
 
 @pytest.mark.parametrize("missing", drift.FIGURES)
