@@ -9,8 +9,7 @@ creference iref 0 1p
 ven en 0 {vdd}
 xbias vdd 0 iref en vbp vcasp vbn vcasn hemtrip_bias
 xdac vdd 0 x vbp vcasp vbn 0 0 0 0 0 en 0 0 0 en 0 hemtrip_dac
-xmirror sns x vcasn 0 hemtrip_mirror
-xcomparator vdd_comparator 0 x vbp vbn en cmp hemtrip_comparator
+xcore vdd_comparator 0 sns x vcasn vbp vbn en cmp hemtrip_core
 * PASS_FAIL pin and a buf_1 input
 ccmp cmp 0 25f
 

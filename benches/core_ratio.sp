@@ -6,9 +6,12 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 isense 0 sns 32u
 
-* VCASN at mid-range of the bias block's 0.62 to 0.77 V
-vcasn vcasn_src 0 0.7
-rcasn vcasn_src vcasn 100k
+* VCASN as hemtrip_bias makes it, 500 nA into a replica of the copy's cascode
+* over half a sense unit
+ivcasn vdd vcasn 500n
+xnc vcasn vcasn rep vss sg13_lv_nmos w=8u l=1u ng=1
+xnrb rep rep repm vss sg13_lv_nmos w=8u l=2u ng=1
+xnra repm rep vss vss sg13_lv_nmos w=4u l=4u ng=1
 
 * VBN from the bias block's NMOS unit diode at 125 nA
 ibn vdd vbn 125n

@@ -32,8 +32,7 @@ xswitch vdd vss vgnd sns foot_on iso_on hemtrip_switch
 xbias vdd vss iref en vbp vcasp vbn vcasn hemtrip_bias
 xcalsrc vdd sns vbp vcasp cal_on vss hemtrip_calsrc
 xdac vdd vss x vbp vcasp vbn trim0 trim1 trim2 trim3 trim4 trim5 vss vss vss code3 vss hemtrip_dac
-xmirror sns x vcasn vss hemtrip_mirror
-xcomparator vdd vss x vbp vbn en cmp hemtrip_comparator
+xcore vdd vss sns x vcasn vbp vbn en cmp hemtrip_core
 
 .control
 save v(cmp)

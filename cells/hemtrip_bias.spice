@@ -25,8 +25,8 @@ XMCP VCASP VCASP VDD VDD sg13_lv_pmos w=2u l=10u ng=1  ; mirror V_DS 0.11 to 0.1
 XMCU VCASP EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1  ; off pull-up
 * VCASN
 XMNP VCASN VBP VDD VDD sg13_lv_pmos w=4u l=4u ng=4  ; 4 units, 500 nA
-XMNC VCASN VCASN REP VSS sg13_lv_nmos w=8u l=1u ng=1  ; copy cascode replica, half of XM3 at half its trip current
-XMNRB REP REP REPM VSS sg13_lv_nmos w=8u l=2u ng=1  ; sense unit replica, as one finger of M1 at the code-8 trip
+XMNC VCASN VCASN REP VSS sg13_lv_nmos w=8u l=1u ng=1  ; half the copy cascode at half its code-8 trip current
+XMNRB REP REP REPM VSS sg13_lv_nmos w=8u l=2u ng=1  ; half a sense unit, REP at V_SNS of the code-8 trip
 XMNRA REPM REP VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 XMND VCASN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1  ; off pull-down
 * bias line wires to the calibration source, DAC and comparator, estimates
