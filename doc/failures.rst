@@ -126,3 +126,54 @@ A threshold band on the logic's input bridges clocked the logic twice
    against the same stalls, passes an unknown level while the clock's 2 ns
    edge crosses it. Verilog takes both 0 to X and X to 1 as rising edges, and at
    ss_hot calibration ended a cycle early. The bridges switch at VDD/2 again.
+
+The trim drifted 2.4 % between 0 C and 70 C
+   A trim found at one end of the temperature range tripped 2.4 % low or
+   3.2 % high at the other. The ratio testbench (benches/ratios.sp) split the
+   threshold into its ratios at 0 C and 70 C. The calibration source against
+   64 x IREF moved by 0.1 %, the DAC against IREF by -0.2 to -0.5 %, and the
+   sense mirror by +1.9 to +2.4 %. VCASN came from a long diode of its own, so
+   the copy's drain sat 0.1 to 0.4 V above V_SNS, and the self-cascode unit in
+   weak inversion still gains with drain voltage, more so as it warms. VCASN
+   now comes from a replica of the copy's cascode over half a sense unit, both
+   at the current density of the code-8 trip, so the copy's drain sits at V_SNS
+   there at every corner and temperature. The mirror now moves by 0.1 to 0.6 %.
+
+The DAC's middle trim step reached 2.2 LSB over mismatch
+   Twelve mismatch samples of the DAC at tt gave steps of 0.65 to 2.24 LSB
+   against 0.5 to 1.5 LSB, all of the largest at the step from 31 to 32. The
+   top sections of the M-2M ladder were single 1/4 um units, whose mismatch the
+   middle step sees at 32 LSB. Each unit of bits 5 and 4 is now three devices
+   in series of three 1 um fingers, the unit's W/L at nine times its area, and
+   the same samples give 0.77 to 1.38 LSB.
+
+Extraction kept every finger of the sense mirror as a device
+   Drawn as two PCells of 32 fingers either side of M2, the mirror still came
+   out of extraction as 138 devices, since Magic extracts each finger apart,
+   and the whole-sensor testbenches took 1.5 times the CPU time of the
+   schematic. A unit is now one finger of 8/4 um below and 16/2 um above, so M1
+   is 32 fingers and M2 one, at the same total W and L and the same mismatch.
+
+The Schmitt trigger's inner nodes lost their capacitance in the layout
+   Extraction gave 4.2 fF on SP and 4.5 fF on SN against the 10 fF estimates
+   that had kept ngspice from stalling at the flip. Each node now carries a MOS
+   gate capacitor of about 10 fF in the schematic and the layout, which stays
+   in inversion since SP stays above an NMOS threshold and SN a PMOS threshold
+   below VDD.
+
+The first routing of the core loaded X and the Schmitt trigger's nodes
+   X ran beside VCASN for about 75 um and took 12 fF of coupling, and SCH, BUF
+   and O2 carried 42 to 58 fF since their Metal3 columns stood at the far end
+   of the core. X now takes the outermost track, the switching nets lie away
+   from O1 and MIR, and the Schmitt trigger's columns stand at the
+   comparator's own end. X carries 25 fF, 4 fF of it to VCASN, and SCH, BUF and
+   O2 carry 16 to 19 fF.
+
+The rule script missed two wide lines 0.2 um apart
+   In a shielded separation check the wide copy of each line lies exactly on
+   the metal and shielded its neighbour. The check now runs unshielded with
+   merged markers.
+
+Growing a ring-shaped substrate tie took 21 s
+   KLayout's Minkowski sum of a tie with a hole and a circle was slow. The
+   script cuts the ties into convex pieces first, which takes 1.4 s.
