@@ -22,7 +22,7 @@ vcode1 code1_src 0 0
 vcode0 code0_src 0 0
 vtest test_src 0 0
 vblank blank_src 0 0
-idomain vddd vgnd 48u
+vdomain_current domain_current 0 48u
 
 .control
 save v(vdd) v(pass_fail) v(cal_done)

@@ -38,24 +38,29 @@ vtrimi1 trimi1_src 0 0
 vtrimi0 trimi0_src 0 0
 
 * Domain current: 48 uA, 10 mA in normal mode, then 16, 186, 62, 6, 2 and 48 uA
-idomain vddd vgnd pwl(0 48u 100u 48u 101u 10m 128u 10m 129u 48u
+vdomain_current domain_current 0 pwl(0 48u 100u 48u 101u 10m 128u 10m 129u 48u
 + 205.5u 48u 206u 16u 240.5u 16u 241u 186u 262.5u 186u 263u 62u
 + 290.5u 62u 291u 6u 330.5u 6u 331u 2u 380.5u 2u 381u 48u)
 
 * Switching spikes of 5 mA and 2 ns, in normal mode and while blanked
-ispikes vddd vgnd pwl(0 0
+bspikes vddd vgnd i = v(spikes) * min(1, max(0, (v(vddd) - v(vgnd)) / 50m))
+vspikes spikes 0 pwl(0 0
 + 110u 0 110.001u 5m 110.002u 0 115u 0 115.001u 5m 115.002u 0
 + 120u 0 120.001u 5m 120.002u 0 125u 0 125.001u 5m 125.002u 0
 + 166u 0 166.001u 5m 166.002u 0 169u 0 169.001u 5m 169.002u 0
 + 172u 0 172.001u 5m 172.002u 0 175u 0 175.001u 5m 175.002u 0)
 
 .control
-save v(vdd) v(vgnd) v(pass_fail) v(blank) v(cal_done) v(sensing)
+save v(vdd) v(vgnd) v(iref) v(pass_fail) v(blank) v(cal_done) v(sensing)
 + v(trim_o5) v(trim_o4) v(trim_o3) v(trim_o2) v(trim_o1) v(trim_o0)
 tran 0.1u 495u 0 0.5u
 
 meas tran supply find v(vdd) at=100u
 let half = supply/2
+
+* Domain and reference pin within the rails through the supply ramp
+meas tran vgnd_ramp_max max v(vgnd) from=0 to=20u
+meas tran iref_ramp_min min v(iref) from=0 to=20u
 
 * Calibrates within 64 cycles of reset release, trim inside its range
 meas tran done_at_84 find v(cal_done) at=84u

@@ -1,5 +1,5 @@
 * Stimulus shared by the vgnd and idd testbenches: midscale trim loaded after
-* reset, code 8, test mode from 14 us
+* reset, code 8, TEST set by each testbench
 
 .include sensor_fixture.spice
 
@@ -18,4 +18,3 @@ vcode3 code3_src 0 {vdd}
 vcode2 code2_src 0 0
 vcode1 code1_src 0 0
 vcode0 code0_src 0 0
-vtest test_src 0 pwl(0 0 14u 0 {14u+rise} {vdd})

@@ -2,15 +2,16 @@
 
 .include ../cells/hemtrip_analog.spice
 
-* Domain supply; each testbench sets the sensor's own VDD source
+* Domain supply on the sensor's rail, through its own source
 vvss vss 0 0
-vdomain vddd 0 {vdd}
+edomain vddd 0 vdd 0 1
 cdomain vgnd 0 200p
 
-* Reference: cascoded on-chip sink
-ireference iref vss 500n
-rreference iref vss 1g
-creference iref vss 1p
+* Domain current, set in amps by each testbench's domain_current source. It
+* collapses within 50 mV of the domain supply, as the logic's own current does.
+bdomain vddd vgnd i = v(domain_current) * min(1, max(0, (v(vddd) - v(vgnd)) / 50m))
+
+.include reference_sink.spice
 
 * Clock, 1 MHz through 1 kohm
 vclock clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)

@@ -28,7 +28,7 @@ vblank blank_src 0 pwl(0 0 75u 0 {75u+rise} {vdd} 85u {vdd} {85u+rise} 0
 * Trimmed ramp 0.9 to 1.1 of 32 uA in 190 us (33.7 nA/us), untrimmed ramp 0.8
 * to 1.2 in 200 us. The comparator's lag grows as the square root of the rate;
 * halving the trimmed rate moved the trip at tt from -0.03 % to -0.20 %.
-idomain vddd vgnd pwl(0 0 75u 0 76u 28.8u 95u 28.8u 285u 35.2u 290u 35.2u 291u 0
+vdomain_current domain_current 0 pwl(0 0 75u 0 76u 28.8u 95u 28.8u 285u 35.2u 290u 35.2u 291u 0
 + 320u 0 321u 25.6u 340u 25.6u 540u 38.4u)
 
 .control

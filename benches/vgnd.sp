@@ -2,10 +2,12 @@
 
 .include midscale_test.spice
 
+vtest test_src 0 pwl(0 0 14u 0 {14u+rise} {vdd})
+
 * Sensing at 48 uA from 35 us, then at 186 uA from 60 us
 vblank blank_src 0 pwl(0 0 30u 0 {30u+rise} {vdd} 35u {vdd} {35u+rise} 0
 + 55u 0 {55u+rise} {vdd} 60u {vdd} {60u+rise} 0)
-idomain vddd vgnd pwl(0 48u 56u 48u 57u 186u)
+vdomain_current domain_current 0 pwl(0 48u 56u 48u 57u 186u)
 
 .control
 save v(vgnd) v(pass_fail)

@@ -30,7 +30,8 @@ module hemtrip_ctrl (
 
     localparam int SETTLE_CYCLES = 6;
     localparam int BIT_CYCLES = 8;
-    localparam int BIAS_CYCLES = 8;
+    // 16 us against 1.5 us of bias settling after EN, the rest for mismatch and extraction
+    localparam int BIAS_CYCLES = 16;
     localparam logic [4:0] CAL_CODE = 5'd8;
 
     // Reset synchroniser
