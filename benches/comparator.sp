@@ -1,11 +1,10 @@
 * Hemtrip comparator at X between the copy and the code-8 threshold
 
 vvdd vdd 0 {vdd}
+vvss vss 0 0
 * comparator supply apart, for its current
 vprobe vdd vdd_comparator 0
-ireference iref 0 500n
-rreference iref 0 1g
-creference iref 0 1p
+.include reference_sink.spice
 ven en 0 {vdd}
 xbias vdd 0 iref en vbp vcasp vbn vcasn hemtrip_bias
 xdac vdd 0 x vbp vcasp vbn 0 0 0 0 0 en 0 0 0 en 0 hemtrip_dac

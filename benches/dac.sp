@@ -1,9 +1,8 @@
 * Hemtrip trim and threshold DAC: trim law, trim steps and code-bit weights
 
 vvdd vdd 0 {vdd}
-ireference iref 0 500n
-rreference iref 0 1g
-creference iref 0 1p
+vvss vss 0 0
+.include reference_sink.spice
 ven en 0 {vdd}
 xbias vdd 0 iref en vbp vcasp vbn vcasn hemtrip_bias
 

@@ -21,8 +21,9 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) ab
 def deck(header, netlist, calibrate, measure):
     """The whole deck for one run. The header's own temperature goes, since .control sets it."""
     body = DECK.read_text().split("\n", 1)[1]
-    for name, value in (("CALIBRATE_TEMP", calibrate[0]), ("CALIBRATE_SUPPLY", calibrate[1]),
-                        ("MEASURE_TEMP", measure[0]), ("MEASURE_SUPPLY", measure[1])):
+    fills = (("BENCHES", DECK.parent), ("CALIBRATE_TEMP", calibrate[0]), ("CALIBRATE_SUPPLY", calibrate[1]),
+             ("MEASURE_TEMP", measure[0]), ("MEASURE_SUPPLY", measure[1]))
+    for name, value in fills:
         body = body.replace(f"@{name}@", str(value))
     if "@" in body:
         raise ValueError(f"{DECK.name} holds a placeholder that nothing fills")

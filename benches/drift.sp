@@ -11,10 +11,7 @@ idomain_set 0 domain_set 32u
 rdomain_set domain_set 0 1
 bdomain vddd vgnd i = v(domain_set) * min(1, max(0, (v(vddd) - v(vgnd)) / 50m))
 
-* Reference: cascoded on-chip sink
-ireference iref vss 500n
-rreference iref vss 1g
-creference iref vss 1p
+.include @BENCHES@/reference_sink.spice
 
 vfoot foot_on 0 0
 viso iso_on 0 0

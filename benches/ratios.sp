@@ -1,9 +1,8 @@
 * Hemtrip ratios behind the code-8 threshold, for their drift with temperature
 
 vvdd vdd 0 {vdd}
-ireference iref 0 500n
-rreference iref 0 1g
-creference iref 0 1p
+vvss vss 0 0
+.include reference_sink.spice
 ven en 0 {vdd}
 xbias vdd 0 iref en vbp vcasp vbn vcasn hemtrip_bias
 

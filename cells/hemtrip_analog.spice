@@ -29,4 +29,8 @@ xcalsrc VDD SNS VBP VCASP cal_b VSS hemtrip_calsrc
 xdac VDD VSS X VBP VCASP VBN trim0_b trim1_b trim2_b trim3_b trim4_b trim5_b
 + code0_b code1_b code2_b code3_b code4_b hemtrip_dac
 xcore VDD VSS SNS X VCASN VBP VBN en_b CMP hemtrip_core
+
+* Wires between the blocks, estimates; the core's own come from its extraction
+XCSNS SNS VSS cparasitic c=30f  ; switch and calibration source to the core
+XCX X VSS cparasitic c=10f  ; DAC to the core
 .ends hemtrip_analog

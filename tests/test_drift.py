@@ -24,6 +24,7 @@ def test_deck_fills_both_ends():
     assert "let calibrate_supply = 1.08\n" in text
     assert "let measure_temp = 70\n" in text
     assert "let measure_supply = 1.32\n" in text
+    assert f".include {ROOT / 'benches'}/reference_sink.spice" in text
     assert "@" not in text
 
 
