@@ -17,8 +17,7 @@ rcal cal_src cal_on 1k
 xbias bias_vdd vss iref en vbp vcasp vbn vcasn hemtrip_bias
 xcalsrc vdd sns vbp vcasp cal_on vss hemtrip_calsrc
 xdac vdd vss x vbp vcasp vbn vss vss vss vss vss vdd vss vss vss vdd vss hemtrip_dac
-xmirror sns x vcasn vss hemtrip_mirror
-xcomparator vdd vss x vbp vbn en cmp hemtrip_comparator
+xcore vdd vss sns x vcasn vbp vbn en cmp hemtrip_core
 ccmp cmp 0 20f
 
 * A unit on VBP and on VBN with mismatch off, so a mismatch run shows the lines' own spread

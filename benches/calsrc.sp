@@ -11,7 +11,7 @@ xbias vdd vss pin en vbp vcasp vbn vcasn hemtrip_bias
 vgate vbp calsrc_gate 0
 xcalsrc vdd sns_out calsrc_gate vcasp cal_on vss hemtrip_calsrc
 vprobe sns_out sns 0
-xmirror sns x vcasn vss hemtrip_mirror
+xcore vdd vss sns x vcasn vbp vbn en cmp hemtrip_core
 vx x 0 {vdd/2}
 
 * Off with 32 uA of domain current in the diode, then on alone from 20 us

@@ -6,8 +6,7 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 ven en 0 {vdd}
 xbias vdd vss iref en vbp vcasp vbn vcasn hemtrip_bias
-xmirror sns x vcasn vss hemtrip_mirror
-xcomparator vdd vss x vbp vbn en cmp hemtrip_comparator
+xcore vdd vss sns x vcasn vbp vbn en cmp hemtrip_core
 ccmp cmp 0 20f
 
 * 32 uA into the sense diode for 1 uA of copy, then 192 uA for 6 uA
