@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 CORE_GDS := $(BUILD)/gds/hemtrip_core.gds
 CORNER ?= tt
 
-.PHONY: all rtl venv pytest layout rules sensor test clean
+.PHONY: all rtl venv pytest layout rules sensor test crossings mismatch clean
 
 all: rtl layout
 
@@ -45,6 +45,18 @@ sensor: rtl layout
 # Own tests and layout rules, then every configuration under signoff/, whole
 test: rtl pytest rules
 	bash scripts/signoff_all.sh
+
+# Block testbenches at the crossings of the specification's ranges, and the
+# blocks' mismatch at tt, both outside CI; doc/corners.rst holds their results
+CROSSINGS := signoff/crossings/hemtrip_crossings.toml
+CROSSING_BENCHES := footer leak dac comparator ratios bias calsrc copy_output
+CROSSING_CORNERS := ss_cold,ff_low_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_bcs,ff_wcs
+
+crossings: rtl layout
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out $(BUILD)/crossings
+
+mismatch: rtl layout
+	signoff sim $(CROSSINGS) dac bias calsrc --corner tt --samples 12 --out $(BUILD)/mismatch
 
 clean:
 	rm -rf $(BUILD)

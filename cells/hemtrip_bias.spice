@@ -43,13 +43,13 @@ XMCP VCASP VCASP VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1  ; mirror V_DS near 0.3 
 XMCU VCASP EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1  ; off pull-up
 
 * VCASN
-* A replica of the copy's cascode over half a sense unit, both at the current
-* density of the code-8 trip, puts COPY at V_SNS there at every corner and
-* temperature, so the mirror's ratio holds as the chip warms.
-XMNP VCASN VBP VDD VDD sg13_lv_pmos w=4u l=4u ng=4  ; 4 units, 500 nA
-XMNC VCASN VCASN REP VSS sg13_lv_nmos w=8u l=1u ng=1  ; half the copy cascode at half its code-8 trip current
-XMNRB REP REP REPM VSS sg13_lv_nmos w=8u l=2u ng=1  ; half a sense unit, REP at V_SNS of the code-8 trip
-XMNRA REPM REP VSS VSS sg13_lv_nmos w=4u l=4u ng=1
+* A replica of the copy's cascode over an eighth of a sense unit, both at the
+* current density of the code-8 trip, puts COPY at V_SNS there at every corner
+* and temperature, so the mirror's ratio holds as the chip warms.
+XMNP VCASN VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1  ; DAC unit, 125 nA
+XMNC VCASN VCASN REP VSS sg13_lv_nmos w=2u l=1u ng=1  ; an eighth of the copy cascode at 62.5 nA/um
+XMNRB REP REP REPM VSS sg13_lv_nmos w=2u l=2u ng=1  ; an eighth of a sense unit, REP at V_SNS of the code-8 trip
+XMNRA REPM REP VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMND VCASN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1  ; off pull-down
 
 * bias line wires to the calibration source, DAC and comparator, estimates

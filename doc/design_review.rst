@@ -71,10 +71,11 @@ First review
      - Rows that need the extracted core pass on the schematic in a
        configuration of kind models.
      - moderate
-     - The drawn core gets its layout key with parasitics and a configuration
-       of kind analog. Until then signoff/pending says the two rows are met on
-       the schematic only.
-     - not built yet, listed in signoff/pending
+     - The drawn core has its layout key with parasitics in
+       signoff/hemtrip.toml, and signoff/hemtrip_core.toml of kind analog
+       runs its DRC, LVS and extraction.
+     - threshold_error and decision_time simulate the extracted core, and
+       hemtrip_core's configuration lists its DRC and LVS items
 
 Second review
 -------------
@@ -120,3 +121,78 @@ Second review
      - The row is shown as excluding the logic until idd runs the synthesised
        netlist with the clock running.
      - listed in signoff/pending under the logic's current in idd
+
+Review of the first cut
+-----------------------
+
+The whole sensor was reviewed again once it ran at every corner on the
+schematic, by reading the netlists and the function testbench's waveforms at
+tt. Each fault below has a run that shows it mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The testbenches' ideal sources had no compliance. At the start of func
+       VGND sat at 3.58 V with VDD at 0 and the IREF pin at -0.73 V, and in
+       normal mode the reference pulled the pin to -0.22 V, so the open
+       reference switch conducted and the sensor drew 0.61 uA with its bias
+       off.
+     - serious
+     - The domain current collapses within 50 mV of the domain's supply, and
+       IREF is a cascoded NMOS sink that can't pull the pin below VSS. The
+       bias draws only leakage when off.
+     - func prints vgnd_ramp_max and iref_ramp_min, idd prints normal_ua
+   * - F2
+     - A trim found at 0 C tripped 2.4 % low at 70 C, and one found at 70 C
+       3.2 % high at 0 C, which leaves little of the 8 % beside mismatch.
+     - serious
+     - The sense mirror's ratio moved with temperature, since the copy's
+       drain sat 0.1 to 0.4 V above V_SNS. VCASN now comes from a replica of
+       the copy's cascode over half a sense unit, so the copy's drain sits at
+       V_SNS at the code-8 trip.
+     - rows drift_cold_to_hot and drift_hot_to_cold, ratios at the crossings
+   * - F3
+     - The bias settled in 6.4 to 9.2 us against 10 us before the logic could
+       arm.
+     - moderate
+     - The logic waits 16 clock cycles after EN. In test mode every bias line
+       settles in 1.3 to 1.6 us. The 6.4 to 9.2 us belonged to calibration,
+       where the calibration source's gate loads VBP.
+     - row arming_settle, bias at the crossings
+   * - F4
+     - The copy's cascode left saturation at ss_hot, with VCASN up to 0.77 V
+       and the copy's output resistance 10 to 36 Mohm against 100 Mohm.
+     - moderate
+     - The replica VCASN of F2 holds the copy's drain at V_SNS, which leaves
+       the cascode 0.3 V or more at the comparator's trip.
+     - copy_output at the locked and the crossing corners, row
+       copy_ratio_error of hemtrip_core
+   * - F5
+     - The calibration source's error against 64 x IREF reached 2.4 % (mean
+       plus 3 sigma) against its 2 % budget, and it sets most of the
+       threshold error.
+     - serious
+     - Each reference unit is four 1/4 um fingers, two in series of two, and
+       the calibration source's units are the same.
+     - calsrc over 12 mismatch samples, row threshold_error
+   * - F6
+     - The sense node's wire estimate was counted twice, 30 fF in the mirror
+       and 10 fF in the calibration source.
+     - minor
+     - The core's wiring comes from its extraction, and hemtrip_analog holds
+       one estimate for each wire between the blocks.
+     - pex of hemtrip_core, every whole-sensor testbench
+   * - F7
+     - With 1 nF on VGND instead of 200 pF, a decision at 48 uA takes 6.5 us
+       and code 1 at 6 uA is not flagged within 30 us.
+     - note
+     - No row is missed, since the specification sets 200 pF. The datasheet
+       will give the decision time against code and capacitance.
+     - not built yet, listed in signoff/pending under datasheet
