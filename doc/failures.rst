@@ -177,3 +177,41 @@ The rule script missed two wide lines 0.2 um apart
 Growing a ring-shaped substrate tie took 21 s
    KLayout's Minkowski sum of a tie with a hole and a circle was slow. The
    script cuts the ties into convex pieces first, which takes 1.4 s.
+
+Ideal testbench sources left the rails
+   At the start of func the 48 uA domain source charged VGND to 3.58 V while
+   VDD was still 0, and the 500 nA reference source pulled the IREF pin to
+   -0.73 V, and to -0.22 V in normal mode, where the open reference switch then
+   conducted and the sensor drew 0.61 uA with its bias off. The domain current
+   now collapses within 50 mV of the domain's supply, which follows VDD, and
+   IREF is a cascoded NMOS sink (benches/reference_sink.spice).
+
+The first cascoded reference sink was inaccurate
+   Wide cascodes in weak inversion gave 30 to 450 Mohm, and the input cascode
+   left saturation at ff_hot. The sink is now a low-voltage cascode with
+   0.5/10 um mirrors and 10/10 um cascodes.
+
+The PMOS mirrors sat in their knee
+   VCASP left the reference diode and the mirrors 0.11 to 0.16 V of V_DS,
+   where a 1/4 um unit moves 1 % for each millivolt. Different cascode DIBL at
+   different drain voltages then gave -0.25 % in single units and -0.7 % in
+   stacked units at ss_cold. XMCP is now 0.3/10 um, which gives 0.30 to 0.35 V.
+
+The calibration source's PMOS off switch took the cascode's headroom
+   It needed 0.78 V of V_SG at 32 uA at ss_cold. The off switch is now an NMOS
+   driven by CAL_ON.
+
+The calibration source's gate current met its gate switch
+   The fourfold reference area gave the calibration source 4096 um2 of gate,
+   whose tunnelling current of up to 7 nA flowed through the 1/0.13 um gate
+   switch and cost 0.65 % at ss_cold. A 16/0.13 um switch leaked 14 nA from G
+   into VBP while sensing at ff_hot, which moved ten trip samples there to a
+   mean of -2.31 %. The switch is one PMOS of 8/1 um, with about 0.1 % of drop
+   and 0.6 nA of leakage.
+
+The first VCASN replica overran the bias budget
+   A replica of half a sense unit at 500 nA raised the bias block's current
+   to 1.38 to 1.45 uA at the crossings, against 1.2 uA. The replica is now an
+   eighth of a unit at one DAC unit's 125 nA, and the block draws 1.01 to
+   1.06 uA. The narrower replica leaves the mirror 1 % high, which the trim
+   takes out, and its drift with temperature is the same.
