@@ -89,17 +89,6 @@ XND1 NS NS VSS VSS sg13_lv_nmos w=1u l=4u ng=1  ; 2 units at 250 nA x s
 XNT1 SUM SUM NS VSS sg13_lv_nmos w=1u l=4u ng=1  ; cascode diode, same units
 XND2 NS NS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XNT2 SUM SUM NS VSS sg13_lv_nmos w=1u l=4u ng=1
-* a tenth unit, 10 units in series, takes out the ladder's 5 % gain at 0.6 V
-XNE1 NS NS NE1 VSS sg13_lv_nmos w=1u l=4u ng=1
-XNE2 NE1 NS NE2 VSS sg13_lv_nmos w=1u l=4u ng=1
-XNE3 NE2 NS NE3 VSS sg13_lv_nmos w=1u l=4u ng=1
-XNE4 NE3 NS NE4 VSS sg13_lv_nmos w=1u l=4u ng=1
-XNE5 NE4 NS NE5 VSS sg13_lv_nmos w=1u l=4u ng=1
-XNE6 NE5 NS NE6 VSS sg13_lv_nmos w=1u l=4u ng=1
-XNE7 NE6 NS NE7 VSS sg13_lv_nmos w=1u l=4u ng=1
-XNE8 NE7 NS NE8 VSS sg13_lv_nmos w=1u l=4u ng=1
-XNE9 NE8 NS NE9 VSS sg13_lv_nmos w=1u l=4u ng=1
-XNE10 NE9 NS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XNC1 NC NS VSS VSS sg13_lv_nmos w=1u l=4u ng=1  ; 2 units, 1:1 with the sum
 XNCT1 VBT SUM NC VSS sg13_lv_nmos w=1u l=4u ng=1
 XNC2 NC NS VSS VSS sg13_lv_nmos w=1u l=4u ng=1

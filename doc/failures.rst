@@ -215,3 +215,12 @@ The first VCASN replica overran the bias budget
    eighth of a unit at one DAC unit's 125 nA, and the block draws 1.01 to
    1.06 uA. The narrower replica leaves the mirror 1 % high, which the trim
    takes out, and its drift with temperature is the same.
+
+The DAC's tenth-unit correction left every threshold 4 % low
+   Ten units in series beside the sum diode took out 5 % of ladder gain while
+   the PMOS mirrors sat at 0.11 to 0.16 V of V_DS. Once VCASP gave them 0.30 to
+   0.35 V that gain was gone, the correction alone remained, and the code-8
+   unit lay 3 to 5 % below IREF/4 at every crossing. With the untrimmed spread
+   of -20 to +15 % at mean +-3 sigma, the trim could run out at its top code at
+   ss_cold. The correction is removed, and the threshold against the copy is
+   0.992 to 1.003 before trim over the crossings that the ratio testbench ran.

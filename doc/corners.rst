@@ -1,0 +1,332 @@
+Corners and mismatch
+====================
+
+CI runs the whole sensor at the four locked corners (tt, ss_cold, ss_hot and
+ff_hot) with ten mismatch samples where matching matters. This page keeps what
+runs outside CI: each block's shortest testbench at the crossings of the
+specification's ranges, the blocks' own mismatch at tt, and the work behind the
+trim drift rows. The runs use signoff/crossings/hemtrip_crossings.toml through
+``make crossings`` and ``make mismatch``. Every block is simulated from its
+schematic with estimated wire loads, except hemtrip_core, which is simulated
+from its extracted layout.
+
+Crossings
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Devices
+     - Supply
+     - Temperature
+     - Passives
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - 0 C
+     - wcs
+   * - ff_low_hot
+     - ff
+     - 1.08 V
+     - 70 C
+     - bcs
+   * - ff_cold
+     - ff
+     - 1.32 V
+     - 0 C
+     - bcs
+   * - sf_cold, fs_cold
+     - sf, fs
+     - 1.08 V
+     - 0 C
+     - typical
+   * - sf_hot, fs_hot
+     - sf, fs
+     - 1.32 V
+     - 70 C
+     - typical
+   * - ss_bcs
+     - ss
+     - 1.08 V
+     - 70 C
+     - bcs
+   * - ff_wcs
+     - ff
+     - 1.32 V
+     - 70 C
+     - wcs
+
+Every block kept working at every crossing, and no ngspice run failed. The
+table gives the worst figure over the nine crossings and where it fell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 30 16 18 10
+
+   * - Block
+     - Testbench
+     - Figure
+     - Limit or budget
+     - Worst
+     - Result
+   * - hemtrip_switch
+     - footer
+     - drop at 10 mA in normal mode
+     - 25 mV
+     - 19.1 mV, ss_bcs
+     - met
+   * - hemtrip_switch
+     - footer
+     - footer gate on and off after FOOT_ON
+     - 50 ns, 100 ns
+     - 4.3 ns, 2.3 ns, ss_bcs
+     - met
+   * - hemtrip_switch
+     - leak
+     - current drawn from VGND by the open footer, VGND at V_SNS
+     - 30 nA
+     - 19.7 nA, ff_wcs
+     - met
+   * - hemtrip_switch
+     - leak
+     - the same with VGND at VDD
+     - 300 nA
+     - 10.6 nA, ff_wcs
+     - met
+   * - hemtrip_switch
+     - leak
+     - isolating switch off-leakage
+     - 30 nA
+     - 0.01 nA, ff_low_hot
+     - met
+   * - hemtrip_switch
+     - leak
+     - MF2 leakage from VDD while sensing
+     - 0.6 uA at tt
+     - 2.1 uA, ff_wcs
+     - reported
+   * - hemtrip_bias
+     - bias
+     - supply current
+     - 1.2 uA
+     - 1.067 uA, ff_cold
+     - met
+   * - hemtrip_bias
+     - bias
+     - slowest line settled after EN, test mode
+     - 5 us
+     - 3.04 us, fs_hot
+     - met
+   * - hemtrip_bias
+     - bias
+     - slowest line settled after EN, calibration
+     - 5 us
+     - 32.0 us, ss_bcs
+     - missed, pending
+   * - hemtrip_calsrc
+     - calsrc
+     - mirror against the reference it sees
+     - +-1 %
+     - -0.11 %, ss_cold
+     - met
+   * - hemtrip_calsrc
+     - calsrc
+     - current against 64 x IREF
+     - +-1 %
+     - -1.57 %, ff_low_hot
+     - missed, pending
+   * - hemtrip_calsrc
+     - calsrc
+     - off-leakage into SNS
+     - 5 nA
+     - 0.26 nA, ff_wcs
+     - met
+   * - hemtrip_core (mirror)
+     - copy_output
+     - copy output resistance at 1 uA, X at the comparator's trip
+     - 100 Mohm
+     - 141 Mohm, ss_bcs
+     - met
+   * - hemtrip_dac
+     - dac
+     - trim steps
+     - 0.5 to 1.5 LSB
+     - 0.99 to 1.06 LSB
+     - met
+   * - hemtrip_dac
+     - dac
+     - trim span s(63)/s(0)
+     - 1.656 as drawn
+     - 1.643 to 1.651
+     - met
+   * - hemtrip_core (comparator)
+     - comparator
+     - gap between up and down trips, which bounds the hysteresis
+     - 0.2 % of the copy
+     - 0.145 %, ff_cold
+     - met
+   * - hemtrip_core (comparator)
+     - comparator
+     - delay for a step from 16 to 48 uA
+     - 0.5 us
+     - 0.455 us, fs_hot
+     - met
+   * - hemtrip_core (comparator)
+     - comparator
+     - supply current
+     - 1.2 uA
+     - 0.65 uA, ff_cold
+     - met
+   * - all but the switch
+     - ratios
+     - code-8 threshold unit against the copy, before trim
+     - none
+     - 0.950 to 0.970
+     - reported
+
+The leakage of the footer's VSS-side device from VDD is budgeted at tt only. At
+the fast hot crossings it reaches 1.8 to 2.1 uA, which adds to the supply
+current in test mode there. The supply row is judged at tt. The DAC's unit at
+midscale lies 3 to 5 % below IREF/4, and the trim takes this out at
+calibration. The ideal code moved up by about four steps, and the trim span
+still covers mismatch with room on both sides.
+
+Block mismatch
+--------------
+
+Twelve fixed-seed samples at tt, from ``make mismatch``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 20 18 12
+
+   * - Block
+     - Figure
+     - Mean, sigma
+     - Budget
+     - Result
+   * - hemtrip_calsrc
+     - mirror against the reference it sees
+     - +0.10 %, 0.48 %
+     - +-2 % at 3 sigma
+     - met, -1.33 to +1.54 %
+   * - hemtrip_calsrc
+     - current against 64 x IREF
+     - -0.96 %, 0.47 %
+     - +-2 % at 3 sigma
+     - missed, -2.36 to +0.44 %, pending
+   * - hemtrip_dac
+     - smallest and largest trim step
+     - 0.89 and 1.16 LSB, 0.07 and 0.10 LSB
+     - 0.5 to 1.5 LSB
+     - met, 0.68 to 1.47 LSB at 3 sigma
+   * - hemtrip_dac
+     - unit at midscale
+     - 121.4 nA, 6.6 nA
+     - none
+     - reported
+   * - hemtrip_dac
+     - code bits 1, 8 and 16 alone against a unit from code 31
+     - -0.5, -0.05 and +0.03 %, 1.9, 0.48 and 0.37 %
+     - none
+     - reported
+   * - hemtrip_bias
+     - unit current from VBP
+     - 124.8 nA, 0.43 %
+     - none
+     - reported
+   * - hemtrip_bias
+     - unit current from VBN
+     - 146.5 nA, 5.0 %
+     - none
+     - reported
+   * - hemtrip_bias
+     - VCASP and VCASN
+     - 0.433 V, 12.5 mV and 0.480 V, 3.4 mV
+     - none
+     - reported
+   * - hemtrip_bias
+     - supply current
+     - 1.041 uA, 1.5 %
+     - 1.2 uA
+     - met
+
+The calibration source's current falls short of 64 x IREF by 5 to 8 nA of its
+4096 um2 gate's tunnelling current, which the reference diode supplies. The DAC
+hangs on the same VBP and loses the same share, so the threshold does not see
+it, and the mirror's own ratio meets the budget. The code-8 bit error cancels in
+calibration, since calibration and the row both use code 8. The other bits'
+errors reach the threshold at other codes and belong to the model's code sweep.
+
+Trim drift
+----------
+
+A trim found at one end of the temperature range is used at the other. The
+ratio testbench splits the code-8 threshold into the calibration source against
+64 x IREF, the mirror's copy against 1/32 of its input, and the DAC's code-8
+current against 1 uA, at 0 C and 70 C. With the first cut's VCASN, from a long
+diode of its own, the mirror moved as follows (runs of ratios with
+``--at temp=0,70``, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mirror at 0 C
+     - Mirror at 70 C
+     - Threshold ratio, 0 to 70 C
+   * - tt
+     - 1.0276
+     - 1.0470
+     - -2.3 %
+   * - ss_cold
+     - 1.0269
+     - 1.0462
+     - -2.4 %
+   * - ff_low_hot
+     - 1.0275
+     - 1.0515
+     - -2.4 %
+
+The calibration source moved by 0.1 % and the DAC by -0.2 to -0.5 %, so the
+mirror carried the drift. Its copy's drain sat 0.1 to 0.4 V above V_SNS, and a
+self-cascode unit in weak inversion still gains with drain voltage, more so when
+warm. VCASN now comes from a replica of the copy's cascode over an eighth of a
+sense unit, both at the current density of the code-8 trip, which puts the
+copy's drain at V_SNS there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mirror at 0 C
+     - Mirror at 70 C
+     - Threshold ratio, 0 to 70 C
+   * - tt
+     - 1.0099
+     - 1.0117
+     - -0.28 %
+   * - ss_cold
+     - 1.0113
+     - 1.0123
+     - -0.21 %
+   * - ff_low_hot
+     - 1.0084
+     - 1.0152
+     - -0.50 %
+   * - sf_hot
+     - 1.0107
+     - 1.0119
+     - -0.15 %
+
+The narrow replica leaves the mirror about 1 % high, which the trim takes out.
+
+The drift testbench (benches/drift.py with benches/drift.sp) holds the rows
+drift_cold_to_hot and drift_hot_to_cold. On one mismatch sample, one ngspice
+run searches the trim at 0 C and 1.08 V and measures the code-8 threshold with
+that trim at 70 C and 1.32 V, and a second run does the reverse. Each decision
+is an operating point and 2 us of transient, and the threshold is found by
+halving a window of +-10 % of 32 uA ten times. Both runs also measure the
+untrimmed threshold at 0 C and 1.08 V, which came out equal to four digits in
+every sample of the CI run, so both runs of a sample see the same mismatch.

@@ -26,26 +26,38 @@ The mirror, the threshold DAC and the comparator carry ratio errors of several p
 
 ## Results
 
-Every figure below is from `signoff run signoff/hemtrip.toml` on the schematic (no layout is drawn yet), with the control logic co-simulated in Icarus and the kit's buffers at transistor level between it and the analog blocks. The logic draws no current in these runs.
+Every figure below is from the last CI run, `signoff run signoff/hemtrip.toml` and `signoff run signoff/hemtrip_core.toml` on a clean clone. The sense mirror and the comparator (hemtrip_core) are simulated from their extracted layout, and the other blocks from their schematics with estimated wire loads. The control logic is co-simulated in Icarus, with the kit's buffers at transistor level between it and the analog blocks, and draws no current in these runs.
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
 | Function at typical (failed checks) | 0 | 0 | tt |
 | Function at every corner (failed checks) | 0 | 0 | tt, ss_cold, ss_hot, ff_hot |
-| Trip threshold error at code 8 after calibration, mean +-3 sigma of 10 samples | +-8 % | -3.7 to +4.5 % | tt (worst) |
-| Trip threshold error at code 8, trim at midscale, mean +-3 sigma (reported) | none | -12.5 to +11.3 % | ff_hot, ss_cold |
+| Trip threshold error at code 8 after calibration, mean +-3 sigma of 10 samples | +-8 % | -3.5 to +5.8 % | ff_hot (worst) |
+| Trip threshold error at code 8, trim at midscale, mean +-3 sigma (reported) | none | -20.4 to +15.0 % | ss_cold (worst) |
 | Footer drop at 10 mA | 25 mV | 19.1 mV | ss_hot |
-| Virtual-ground rise at 48 uA, code 8 | 0.5 V | 0.31 V | ss_cold (worst) |
-| Decision time at 48 uA, code 8 | 5 us | 1.81 us | ss_cold (worst) |
+| Virtual-ground rise at 48 uA, code 8 | 0.5 V | 0.30 V | ss_cold (worst) |
+| Decision time at 48 uA, code 8 | 5 us | 2.01 us | ss_cold (worst) |
 | Clock cycles from reset release to CAL_DONE | 64 | 55 | every corner |
 | Calibrated code against the ideal code | 1 step | 0 steps | every corner |
-| Supply current in test mode at code 8, logic excluded | 6 uA | 3.05 uA | tt |
+| Supply current in test mode at code 8, logic excluded | 6 uA | 2.93 uA | tt |
 | Opened-footer leakage with VGND at VDD (stretch) | 300 nA | 10.6 nA | ff_hot |
 | Arming cases of the project (failed checks) | 0 | 0 | every corner |
+| Trip at the earliest arming against one 50 us later (project) | 0.5 % | 0.0005 % | ss_cold (worst) |
+| Trip error calibrated at 0 C and 1.08 V, tripped at 70 C and 1.32 V, mean +-3 sigma of 10 samples (project) | +-8 % | -4.6 to +3.9 % | ff_hot, tt |
+| Trip error calibrated at 70 C and 1.32 V, tripped at 0 C and 1.08 V, mean +-3 sigma of 10 samples (project) | +-8 % | -4.2 to +2.8 % | ss_cold, tt |
+| Copy ratio error before trim at 32 uA, hemtrip_core alone, mean +-3 sigma of 10 samples | +-15 % | -2.0 to +4.6 % | ss_cold (worst of tt, ss_cold, ff_hot) |
 
-At code 8 the decision takes 1.3 to 1.8 us over corners, and VGND reaches 0.20 to 0.31 V at 48 uA and 0.30 to 0.41 V at 186 uA. The reference pin sits at 0.58 to 0.95 V. The trip testbench's ramp resolves the threshold to better than 0.25 %, since halving its rate in a run of the trip testbench at tt moved the trip from -0.03 % to -0.20 %. The model, the logic's bench and flow, and the drawn core are not built yet.
+In normal mode, with the bias off, the sensor draws 0.134 uA at tt (idd.normal_ua, leakage only). At code 8 the decision takes 1.6 to 2.0 us over corners, and VGND reaches 0.18 to 0.30 V at 48 uA. The drift rows come from benches/drift.py, which searches the trim by operating points rather than through the logic and is described in doc/corners.rst with the crossing runs and the blocks' mismatch. The model and the logic's bench and flow are not built yet.
 
-Rows that are not met, and every part of the specification that is not built yet, are listed in `signoff/pending`, which CI prints.
+Rows that are not met, block budgets that are missed, and every part of the specification that is not built yet are listed in `signoff/pending`, which CI prints.
+
+## Trim and bias
+
+The trim DAC scales the threshold unit by s(t) = 0.75 + t/128 as drawn, so the six-bit trim spans 0.75 to 1.242 of the unit in steps of 0.78 % of midscale. The plan's t/126 would have ended at 1.25. The law as drawn is kept, since calibration only needs a monotonic trim whose span covers the untrimmed error, and the untrimmed error stays within -20.4 to +15.0 % at mean +-3 sigma against the trim's -25 to +24 %.
+
+VCASN comes from a replica of the copy's cascode over an eighth of a sense unit, both at the current density of the code-8 trip, so the copy's drain sits at V_SNS there at every corner and temperature. This keeps the mirror's ratio within 0.1 to 0.7 % between 0 C and 70 C, where the first cut moved by 2 %.
+
+The testbenches model IREF as the chip's reference output, a cascoded NMOS sink of 500 nA (benches/reference_sink.spice) with 0.6 to 0.7 Gohm, which can't pull the pin below VSS.
 
 ## Ports
 
@@ -64,7 +76,7 @@ Rows that are not met, and every part of the specification that is not built yet
 | CAL_DONE | output | calibration finished |
 | TRIM_O[5:0] | output | the trim register |
 
-Sensing starts only at a BLANK falling edge that finds the logic armed, which takes synchronised TEST, CAL_DONE, eight clock cycles of bias settling and BLANK seen high. BLANK rising, TEST falling and RST_N falling close the footer through gates. A tester reads PASS_FAIL one decision time after BLANK falls, and only while SENSING is high.
+Sensing starts only at a BLANK falling edge that finds the logic armed, which takes synchronised TEST, CAL_DONE, sixteen clock cycles of bias settling and BLANK seen high. BLANK rising, TEST falling and RST_N falling close the footer through gates. A tester reads PASS_FAIL one decision time after BLANK falls, and only while SENSING is high.
 
 ## Use
 
