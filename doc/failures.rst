@@ -224,3 +224,14 @@ The DAC's tenth-unit correction left every threshold 4 % low
    of -20 to +15 % at mean +-3 sigma, the trim could run out at its top code at
    ss_cold. The correction is removed, and the threshold against the copy is
    0.992 to 1.003 before trim over the crossings that the ratio testbench ran.
+
+The calibration source's fourfold gate held VBP for 30 us
+   With its units built like the reference's, the calibration source had
+   4096 um2 of gate, which joined VBP at CAL_ON and settled in 29 to 32 us,
+   while the search decides its top bit 14 us after EN. Once the DAC's
+   correction was removed the ideal code at ss_cold moved to 33, and the search
+   took the wrong top bit and landed two steps away. The calibration source is
+   again 256 single 1/4 um fingers, the W/L of the reference's composite units
+   at a quarter of the area. The reference's four units still set the
+   mismatch, VBP settles in calibration in 3.7 to 9.1 us, the gate current
+   falls to 0.3 nA, and the search lands on the ideal code.

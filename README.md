@@ -78,16 +78,38 @@ The testbenches model IREF as the chip's reference output, a cascoded NMOS sink 
 
 Sensing starts only at a BLANK falling edge that finds the logic armed, which takes synchronised TEST, CAL_DONE, sixteen clock cycles of bias settling and BLANK seen high. BLANK rising, TEST falling and RST_N falling close the footer through gates. A tester reads PASS_FAIL one decision time after BLANK falls, and only while SENSING is high.
 
+## Drawn core
+
+The sense mirror and the comparator are drawn together as the cell hemtrip_core, 174.8 um by 63.7 um. The script layout/hemtrip_core.py places the kit's PCells (library SG13_dev) in KLayout's batch mode and types out every strap, and `make layout` runs it to write build/gds/hemtrip_core.gds. layout/plot_core.py draws doc/hemtrip_core.png from that file.
+
+![hemtrip_core](doc/hemtrip_core.png)
+
+Each row of devices faces a channel of Metal2 tracks, one track a net. Sources, drains and gates leave their devices in Metal1 and drop a via onto their own net's track, and Metal3 columns join the tracks of one net in different channels. The sense mirror fills two rows, the 8/4 um lower devices of the self-cascode in one and the 16/2 um upper devices in the other. In each row M1 is two devices of 16 fingers either side of M2's single finger, with a dummy finger at each end, and the copy cascode sits at the end of the upper row. A finger is one unit, since extraction keeps every finger as a device and wide fingers keep the whole-sensor runs short. The comparator's input pair and its mirror load are each drawn A B B A from 0.5 um fingers between dummies. A substrate tie runs beside every NMOS row and an N-well tie beside the PMOS row.
+
+LVS compares the layout with cells/hemtrip_core.spice, which includes the mirror's and the comparator's files with the dummies that the layout has. The blocks inside the core carry no wire estimates, and hemtrip_analog holds one estimate for each wire between the blocks. The Schmitt trigger's inner nodes SP and SN have only 4 to 5 fF of wiring, so each has a MOS gate capacitor of about 10 fF, in the layout and in the schematic, which keeps ngspice from stopping at the flip.
+
+| Check of signoff/hemtrip_core.toml | Result |
+|---|---|
+| DRC, the kit's KLayout deck | no violation |
+| LVS, Magic and netgen | 37 devices and 9 ports match |
+| Extracted wiring | 626 fF |
+| Copy ratio error before trim at 32 uA into SNS, mean +-3 sigma of 10 samples at tt, ss_cold and ff_hot | -2.0 to +4.6 % against +-15 % |
+| Planted fault copy_source_strap | caught by LVS |
+
+The project's own script, scripts/layout_rules.py, holds the core to two of the kit's rules besides the kit's DRC deck that signoff runs. It measures the farthest distance from any part of an N+ area outside NWell to the nearest substrate tie (P+ active outside NWell), which LU.b limits to 20 um, and the space beside wide lines on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f and TM2.bR). It prints the worst tie distance and the violations of each rule with their first places, and fails on a violation and on a missing or unreadable GDS. On the core the worst tie distance is 17.0 um and no spacing rule is violated.
+
 ## Use
 
-The project needs `signoff`, the sign-off command of this machine (`signoff help`), together with ngspice 45 with its Icarus co-simulation library, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs `signoff`, the sign-off command of this machine (`signoff help`), together with ngspice 45 with its Icarus co-simulation library, Icarus Verilog, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. pytest and the klayout Python module come from PyPI into build/venv (requirements.txt).
 
 Two commands do all set-up:
 
 | Command | What it does |
 |---|---|
-| `make sensor` | builds the logic and runs the whole sensor from a supply ramp through calibration and the function sequence at tt, printing its figures |
-| `make test` | builds everything and runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR |
+| `make sensor` | builds the logic and the core's layout and runs the whole sensor from a supply ramp through calibration and the function sequence at tt, printing its figures |
+| `make test` | builds everything, runs the project's pytest cases and the layout rule script, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on any failure, SIGNOFF FAIL or ERROR |
+
+Other targets are `make layout`, `make rules` and `make pytest`, and two that run outside CI and whose results doc/corners.rst keeps: `make crossings` runs each block's testbench at the crossings of the specification's ranges, and `make mismatch` runs the blocks' mismatch at tt.
 
 ## Layout of the project
 
@@ -95,10 +117,11 @@ Two commands do all set-up:
 |---|---|
 | cells/ | one SPICE subcircuit a block, with the reason for each size beside the device, and the levels above (hemtrip_core, hemtrip_analog) |
 | rtl/ | the control logic |
-| benches/ | the ngspice testbenches, and the whole-sensor fixture and stimulus they share |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/faults/ | planted faults, each a patch applied to a copy |
-| doc/ | the design review and the design failures |
-| scripts/ | the script behind `make test` |
+| layout/ | the core's drawing script and the script of its picture |
+| benches/ | the ngspice testbenches, the whole-sensor fixture and stimulus they share, the reference sink, and the drift testbench's script |
+| signoff/ | the configurations, the locked limits, the pending list, and the block configuration of the crossings |
+| scripts/ | the script behind `make test` and the layout rule script |
+| tests/ | pytest cases of the project's own scripts, and planted faults in tests/faults/, each a patch applied to a copy |
+| doc/ | the design review, the design failures, corners and mismatch, and the core's picture |
 
 The technique follows the clocked-bypass sensor of "Design of a Built-In Current Sensor for IDDQ Testing" (section V) and the mirror-comparison sensor of "Design of an IDDQ Test Circuit for CMOS Circuits" (section 2), both in translation.
