@@ -10,3 +10,6 @@ XMRIB reference_x reference_in vss vss sg13_lv_nmos w=0.5u l=10u ng=1 mm_ok=0
 XMROC iref reference_cascode reference_y vss sg13_lv_nmos w=10u l=10u ng=1 mm_ok=0
 XMROB reference_y reference_in vss vss sg13_lv_nmos w=0.5u l=10u ng=1 mm_ok=0  ; V_DS 0.29 V, pin above 0.4 V keeps 500 nA
 creference iref vss 1p
+* the input's own wiring; with gate capacitance alone the comparator testbench
+* stopped with 'timestep too small' on this node at sf_cold
+creference_in reference_in vss 100f

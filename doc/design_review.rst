@@ -180,7 +180,7 @@ tt. Each fault below has a run that shows it mended.
        threshold error.
      - serious
      - Each reference unit is four 1/4 um fingers, two in series of two, and
-       the calibration source's units are the same.
+       the calibration source is 256 single fingers of the same W/L.
      - calsrc over 12 mismatch samples, row threshold_error
    * - F6
      - The sense node's wire estimate was counted twice, 30 fF in the mirror

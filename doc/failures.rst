@@ -235,3 +235,9 @@ The calibration source's fourfold gate held VBP for 30 us
    at a quarter of the area. The reference's four units still set the
    mismatch, VBP settles in calibration in 3.7 to 9.1 us, the gate current
    falls to 0.3 nA, and the search lands on the ideal code.
+
+The reference sink's input node stalled the comparator testbench
+   At sf_cold the comparator testbench stopped with 'timestep too small' on
+   the sink's input node, which carried only gate capacitance, at the moment
+   the comparator flipped. The node now carries 100 fF of wiring, and every
+   crossing runs through.
