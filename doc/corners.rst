@@ -122,20 +122,20 @@ table gives the worst figure over the nine crossings and where it fell.
      - bias
      - slowest line settled after EN, calibration
      - 5 us
-     - 32.0 us, ss_bcs
+     - 9.6 us, sf_cold
      - missed, pending
-   * - hemtrip_calsrc
-     - calsrc
-     - mirror against the reference it sees
-     - +-1 %
-     - -0.11 %, ss_cold
-     - met
    * - hemtrip_calsrc
      - calsrc
      - current against 64 x IREF
      - +-1 %
-     - -1.57 %, ff_low_hot
-     - missed, pending
+     - -0.48 %, ff_low_hot
+     - met
+   * - hemtrip_calsrc
+     - calsrc
+     - mirror against the reference it sees
+     - +-1 %
+     - -0.40 %, ss_bcs
+     - met
    * - hemtrip_calsrc
      - calsrc
      - off-leakage into SNS
@@ -158,19 +158,19 @@ table gives the worst figure over the nine crossings and where it fell.
      - dac
      - trim span s(63)/s(0)
      - 1.656 as drawn
-     - 1.643 to 1.651
+     - 1.643 to 1.652
      - met
    * - hemtrip_core (comparator)
      - comparator
      - gap between up and down trips, which bounds the hysteresis
      - 0.2 % of the copy
-     - 0.145 %, ff_cold
+     - 0.141 %, ff_cold
      - met
    * - hemtrip_core (comparator)
      - comparator
      - delay for a step from 16 to 48 uA
      - 0.5 us
-     - 0.455 us, fs_hot
+     - 0.470 us, fs_hot
      - met
    * - hemtrip_core (comparator)
      - comparator
@@ -182,15 +182,15 @@ table gives the worst figure over the nine crossings and where it fell.
      - ratios
      - code-8 threshold unit against the copy, before trim
      - none
-     - 0.950 to 0.970
+     - 0.994 to 1.010
      - reported
 
 The leakage of the footer's VSS-side device from VDD is budgeted at tt only. At
 the fast hot crossings it reaches 1.8 to 2.1 uA, which adds to the supply
-current in test mode there. The supply row is judged at tt. The DAC's unit at
-midscale lies 3 to 5 % below IREF/4, and the trim takes this out at
-calibration. The ideal code moved up by about four steps, and the trim span
-still covers mismatch with room on both sides.
+current in test mode there, and the supply row is judged at tt. The copy's
+drain falls to 0.15 V at 6 uA at ff_low_hot, where the self-cascode's lower
+device still has its drain voltage but the copy reads low at the top codes.
+That belongs to the model's code sweep.
 
 Block mismatch
 --------------
@@ -207,15 +207,15 @@ Twelve fixed-seed samples at tt, from ``make mismatch``.
      - Budget
      - Result
    * - hemtrip_calsrc
-     - mirror against the reference it sees
-     - +0.10 %, 0.48 %
-     - +-2 % at 3 sigma
-     - met, -1.33 to +1.54 %
-   * - hemtrip_calsrc
      - current against 64 x IREF
-     - -0.96 %, 0.47 %
+     - -0.15 %, 0.49 %
      - +-2 % at 3 sigma
-     - missed, -2.36 to +0.44 %, pending
+     - met, -1.62 to +1.31 %
+   * - hemtrip_calsrc
+     - mirror against the reference it sees
+     - -0.09 %, 0.49 %
+     - +-2 % at 3 sigma
+     - met, -1.55 to +1.38 %
    * - hemtrip_dac
      - smallest and largest trim step
      - 0.89 and 1.16 LSB, 0.07 and 0.10 LSB
@@ -223,17 +223,17 @@ Twelve fixed-seed samples at tt, from ``make mismatch``.
      - met, 0.68 to 1.47 LSB at 3 sigma
    * - hemtrip_dac
      - unit at midscale
-     - 121.4 nA, 6.6 nA
+     - 127.3 nA, 7.0 nA
      - none
      - reported
    * - hemtrip_dac
      - code bits 1, 8 and 16 alone against a unit from code 31
-     - -0.5, -0.05 and +0.03 %, 1.9, 0.48 and 0.37 %
+     - -0.36, +0.01 and -0.01 %, 1.27, 0.58 and 0.23 %
      - none
      - reported
    * - hemtrip_bias
      - unit current from VBP
-     - 124.8 nA, 0.43 %
+     - 124.7 nA, 0.42 %
      - none
      - reported
    * - hemtrip_bias
@@ -252,10 +252,8 @@ Twelve fixed-seed samples at tt, from ``make mismatch``.
      - 1.2 uA
      - met
 
-The calibration source's current falls short of 64 x IREF by 5 to 8 nA of its
-4096 um2 gate's tunnelling current, which the reference diode supplies. The DAC
-hangs on the same VBP and loses the same share, so the threshold does not see
-it, and the mirror's own ratio meets the budget. The code-8 bit error cancels in
+The reference's four composite units set the calibration source's mismatch,
+since its 256 units average theirs. The code-8 bit error cancels in
 calibration, since calibration and the row both use code 8. The other bits'
 errors reach the threshold at other codes and belong to the model's code sweep.
 
@@ -265,8 +263,8 @@ Trim drift
 A trim found at one end of the temperature range is used at the other. The
 ratio testbench splits the code-8 threshold into the calibration source against
 64 x IREF, the mirror's copy against 1/32 of its input, and the DAC's code-8
-current against 1 uA, at 0 C and 70 C. With the first cut's VCASN, from a long
-diode of its own, the mirror moved as follows (runs of ratios with
+current against 1 uA, at 0 C and 70 C. With the first cut's bias block, whose
+VCASN came from a long diode of its own, the mirror moved as follows (runs of ratios with
 ``--at temp=0,70``, extracted core).
 
 .. list-table::
@@ -294,7 +292,8 @@ mirror carried the drift. Its copy's drain sat 0.1 to 0.4 V above V_SNS, and a
 self-cascode unit in weak inversion still gains with drain voltage, more so when
 warm. VCASN now comes from a replica of the copy's cascode over an eighth of a
 sense unit, both at the current density of the code-8 trip, which puts the
-copy's drain at V_SNS there.
+copy's drain at V_SNS there. The runs below are of the final blocks, after the
+DAC's tenth-unit correction was removed as well (doc/failures.rst).
 
 .. list-table::
    :header-rows: 1
@@ -306,21 +305,27 @@ copy's drain at V_SNS there.
    * - tt
      - 1.0099
      - 1.0117
-     - -0.28 %
+     - +0.09 %
    * - ss_cold
      - 1.0113
-     - 1.0123
-     - -0.21 %
+     - 1.0124
+     - +0.17 %
    * - ff_low_hot
      - 1.0084
      - 1.0152
-     - -0.50 %
+     - -0.17 %
    * - sf_hot
      - 1.0107
      - 1.0119
-     - -0.15 %
+     - +0.23 %
+   * - fs_cold
+     - 1.0092
+     - 1.0125
+     - -0.12 %
 
 The narrow replica leaves the mirror about 1 % high, which the trim takes out.
+The threshold before trim now moves by at most 0.23 % over the range at these
+corners, against 2.4 % before.
 
 The drift testbench (benches/drift.py with benches/drift.sp) holds the rows
 drift_cold_to_hot and drift_hot_to_cold. On one mismatch sample, one ngspice
@@ -328,5 +333,9 @@ run searches the trim at 0 C and 1.08 V and measures the code-8 threshold with
 that trim at 70 C and 1.32 V, and a second run does the reverse. Each decision
 is an operating point and 2 us of transient, and the threshold is found by
 halving a window of +-10 % of 32 uA ten times. Both runs also measure the
-untrimmed threshold at 0 C and 1.08 V, which came out equal to four digits in
-every sample of the CI run, so both runs of a sample see the same mismatch.
+untrimmed threshold at 0 C and 1.08 V, which came out equal to the printed
+four decimals in all 30 samples of the CI run, so both runs of a sample see the
+same mismatch. In that run the threshold error at mean +-3 sigma of 10 samples
+was -3.3 to +3.5 % calibrated cold and tripped hot, and -4.2 to +2.2 %
+calibrated hot and tripped cold, against +-8 %. Both include the calibration
+source's mismatch and the last trim step, as threshold_error does.

@@ -32,30 +32,30 @@ Every figure below is from the last CI run, `signoff run signoff/hemtrip.toml` a
 |---|---|---|---|
 | Function at typical (failed checks) | 0 | 0 | tt |
 | Function at every corner (failed checks) | 0 | 0 | tt, ss_cold, ss_hot, ff_hot |
-| Trip threshold error at code 8 after calibration, mean +-3 sigma of 10 samples | +-8 % | -3.5 to +5.8 % | ff_hot (worst) |
-| Trip threshold error at code 8, trim at midscale, mean +-3 sigma (reported) | none | -20.4 to +15.0 % | ss_cold (worst) |
+| Trip threshold error at code 8 after calibration, mean +-3 sigma of 10 samples | +-8 % | -2.1 to +2.0 % | ff_hot, ss_cold (worst) |
+| Trip threshold error at code 8, trim at midscale, mean +-3 sigma (reported) | none | -11.2 to +15.1 % | ss_cold (worst) |
 | Footer drop at 10 mA | 25 mV | 19.1 mV | ss_hot |
 | Virtual-ground rise at 48 uA, code 8 | 0.5 V | 0.30 V | ss_cold (worst) |
 | Decision time at 48 uA, code 8 | 5 us | 2.01 us | ss_cold (worst) |
 | Clock cycles from reset release to CAL_DONE | 64 | 55 | every corner |
 | Calibrated code against the ideal code | 1 step | 0 steps | every corner |
-| Supply current in test mode at code 8, logic excluded | 6 uA | 2.93 uA | tt |
+| Supply current in test mode at code 8, logic excluded | 6 uA | 2.98 uA | tt |
 | Opened-footer leakage with VGND at VDD (stretch) | 300 nA | 10.6 nA | ff_hot |
 | Arming cases of the project (failed checks) | 0 | 0 | every corner |
-| Trip at the earliest arming against one 50 us later (project) | 0.5 % | 0.0005 % | ss_cold (worst) |
-| Trip error calibrated at 0 C and 1.08 V, tripped at 70 C and 1.32 V, mean +-3 sigma of 10 samples (project) | +-8 % | -4.6 to +3.9 % | ff_hot, tt |
-| Trip error calibrated at 70 C and 1.32 V, tripped at 0 C and 1.08 V, mean +-3 sigma of 10 samples (project) | +-8 % | -4.2 to +2.8 % | ss_cold, tt |
+| Trip at the earliest arming against one 50 us later (project) | 0.5 % | 0.0005 % | ss_hot (worst) |
+| Trip error calibrated at 0 C and 1.08 V, tripped at 70 C and 1.32 V, mean +-3 sigma of 10 samples (project) | +-8 % | -3.3 to +3.5 % | ff_hot, tt |
+| Trip error calibrated at 70 C and 1.32 V, tripped at 0 C and 1.08 V, mean +-3 sigma of 10 samples (project) | +-8 % | -4.2 to +2.2 % | ff_hot (worst) |
 | Copy ratio error before trim at 32 uA, hemtrip_core alone, mean +-3 sigma of 10 samples | +-15 % | -2.0 to +4.6 % | ss_cold (worst of tt, ss_cold, ff_hot) |
 
-In normal mode, with the bias off, the sensor draws 0.134 uA at tt (idd.normal_ua, leakage only). At code 8 the decision takes 1.6 to 2.0 us over corners, and VGND reaches 0.18 to 0.30 V at 48 uA. The drift rows come from benches/drift.py, which searches the trim by operating points rather than through the logic and is described in doc/corners.rst with the crossing runs and the blocks' mismatch. The model and the logic's bench and flow are not built yet.
+In normal mode, with the bias off, the sensor draws 0.134 uA at tt (idd.normal_ua, leakage only). At code 8 the decision takes 1.57 to 2.01 us over corners, and VGND reaches 0.18 to 0.30 V at 48 uA. The drift rows come from benches/drift.py, which searches the trim by operating points rather than through the logic and is described in doc/corners.rst with the crossing runs and the blocks' mismatch. The model and the logic's bench and flow are not built yet.
 
 Rows that are not met, block budgets that are missed, and every part of the specification that is not built yet are listed in `signoff/pending`, which CI prints.
 
 ## Trim and bias
 
-The trim DAC scales the threshold unit by s(t) = 0.75 + t/128 as drawn, so the six-bit trim spans 0.75 to 1.242 of the unit in steps of 0.78 % of midscale. The plan's t/126 would have ended at 1.25. The law as drawn is kept, since calibration only needs a monotonic trim whose span covers the untrimmed error, and the untrimmed error stays within -20.4 to +15.0 % at mean +-3 sigma against the trim's -25 to +24 %.
+The trim DAC scales the threshold unit by s(t) = 0.75 + t/128 as drawn, so the six-bit trim spans 0.75 to 1.242 of the unit in steps of 0.78 % of midscale. The plan's t/126 would have ended at 1.25. The law as drawn is kept, since calibration only needs a monotonic trim whose span covers the untrimmed error, and the untrimmed error stays within -11.2 to +15.1 % at mean +-3 sigma against the trim's -25 to +24 %.
 
-VCASN comes from a replica of the copy's cascode over an eighth of a sense unit, both at the current density of the code-8 trip, so the copy's drain sits at V_SNS there at every corner and temperature. This keeps the mirror's ratio within 0.1 to 0.7 % between 0 C and 70 C, where the first cut moved by 2 %.
+VCASN comes from a replica of the copy's cascode over an eighth of a sense unit, both at the current density of the code-8 trip, so the copy's drain sits at V_SNS there at every corner and temperature. This keeps the mirror's ratio within 0.1 to 0.7 % between 0 C and 70 C, where the first cut moved by 2 %, and the whole threshold before trim within 0.23 %.
 
 The testbenches model IREF as the chip's reference output, a cascoded NMOS sink of 500 nA (benches/reference_sink.spice) with 0.6 to 0.7 Gohm, which can't pull the pin below VSS.
 
