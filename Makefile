@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 CORE_GDS := $(BUILD)/gds/hemtrip_core.gds
 CORNER ?= tt
 
-.PHONY: all rtl venv pytest layout rules sensor test crossings mismatch clean
+.PHONY: all rtl venv pytest layout rules sensor test crossings mismatch datasheet-runs datasheet-plots clean
 
 all: rtl layout
 
@@ -57,6 +57,30 @@ crossings: rtl layout
 
 mismatch: rtl layout
 	signoff sim $(CROSSINGS) dac bias calsrc --corner tt --samples 12 --out $(BUILD)/mismatch
+
+# Datasheet sweeps, outside CI; doc/records keeps their figures. signoff sim
+# exits 1 where a run misses a row, as func does at 1 nF, so its status is
+# ignored and records.py fails instead on any run that did not finish.
+DATASHEET := signoff/records/hemtrip_datasheet.toml
+RECORD := $(PYTHON) scripts/records.py
+CURRENTS := 40 48 64 96 128 186
+SUPPLY_CODES := 1 2 4 8 16 24 31
+
+datasheet-runs: rtl layout venv
+	-signoff sim signoff/hemtrip.toml func --corner tt,ss_cold --at domain_cap=200p,500p,1n --out $(BUILD)/datasheet/func
+	signoff sim $(DATASHEET) current_sweep --corner tt,ss_cold,ff_hot --out $(BUILD)/datasheet/current
+	signoff sim $(DATASHEET) supply_sweep --corner tt --out $(BUILD)/datasheet/supply
+	$(RECORD) $(BUILD)/datasheet/func func doc/records/decision_time.csv \
+		decision_code1_us decision_us decision_code31_us --made-by "make datasheet-runs"
+	$(RECORD) $(BUILD)/datasheet/current current_sweep doc/records/current_sweep.csv \
+		$(foreach current,$(CURRENTS),decision_$(current)u_us) vgnd_10u vgnd_25u vgnd_50u vgnd_100u vgnd_150u vgnd_200u \
+		--made-by "make datasheet-runs"
+	$(RECORD) $(BUILD)/datasheet/supply supply_sweep doc/records/supply_sweep.csv \
+		$(foreach code,$(SUPPLY_CODES),low_code$(code)_ua high_code$(code)_ua) --made-by "make datasheet-runs"
+
+# Plots of the datasheet from doc/records
+datasheet-plots: venv
+	$(PYTHON) scripts/datasheet_plots.py
 
 clean:
 	rm -rf $(BUILD)

@@ -99,12 +99,16 @@ meas tran pass_16u max v(pass_fail) from=216u to=240u
 let passes_code8 = pass_16u ge half
 
 * Code 31: 186 uA flags, 62 uA does not
+let decision_code31 = -1
+meas tran decision_code31 trig v(blank) val=$&half fall=1 td=249u targ v(pass_fail) val=$&half rise=1 td=249u
 meas tran pass_186u find v(pass_fail) at=262u
 let flags_code31 = pass_186u lt half
 meas tran pass_62u max v(pass_fail) from=273u to=290u
 let passes_code31 = pass_62u ge half
 
 * Code 1: 6 uA flags, 2 uA does not
+let decision_code1 = -1
+meas tran decision_code1 trig v(blank) val=$&half fall=1 td=299u targ v(pass_fail) val=$&half rise=1 td=299u
 meas tran pass_6u find v(pass_fail) at=330u
 let flags_code1 = pass_6u lt half
 meas tran pass_2u max v(pass_fail) from=341u to=380u
@@ -145,6 +149,18 @@ if decision gt 0
   print decision_us
 else
   echo "decision_us = none"
+end
+if (decision_code31 gt 0) and (decision_code31 lt 12u)
+  let decision_code31_us = decision_code31*1e6
+  print decision_code31_us
+else
+  echo "decision_code31_us = none"
+end
+if (decision_code1 gt 0) and (decision_code1 lt 30u)
+  let decision_code1_us = decision_code1*1e6
+  print decision_code1_us
+else
+  echo "decision_code1_us = none"
 end
 print errors
 print arming_errors

@@ -5,7 +5,9 @@
 * Domain supply on the sensor's rail, through its own source
 vvss vss 0 0
 edomain vddd 0 vdd 0 1
-cdomain vgnd 0 200p
+* Domain capacitance, swept for the datasheet
+.param domain_cap=200p
+cdomain vgnd 0 {domain_cap}
 
 * Domain current, set in amps by each testbench's domain_current source. It
 * collapses within 50 mV of the domain supply, as the logic's own current does.
