@@ -60,3 +60,8 @@ mismatch: rtl layout
 
 clean:
 	rm -rf $(BUILD)
+
+# Control logic's testbench and reset test in Icarus, outside signoff
+.PHONY: logic
+logic:
+	python3 benches/logic.py $(BUILD)/logic

@@ -241,3 +241,15 @@ The reference sink's input node stalled the comparator testbench
    the sink's input node, which carried only gate capacitance, at the moment
    the comparator flipped. The node now carries 100 fF of wiring, and every
    crossing runs through.
+
+SENSING was unknown in Icarus after a reset with TEST low
+   The flop that starts sensing is cleared on a falling edge of TEST AND
+   RST_N. With TEST already low, asserting RST_N gives that signal no edge,
+   so in simulation the flop kept its power-up X until the first BLANK fall.
+   When TEST then rose with BLANK low, FOOT_ON and SENSING were X. The logic
+   testbench counted 2 failed checks there, and the reset test counted 18
+   unknown outputs on the RTL (FOOT_ON and SENSING of 9 of its 512 instances)
+   and none on the gate-level netlist, whose flops clear on the level.
+   Silicon was never at risk. SENSING is now gated by the armed state as well,
+   which is known from the first clock in reset and is high whenever that
+   flop is, so every known sequence behaves as before. Both tests count 0.

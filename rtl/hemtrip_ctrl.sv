@@ -139,8 +139,12 @@ module hemtrip_ctrl (
         if (!test_clear_n) sense_edge <= 1'b0;
         else sense_edge <= armed;
 
-    // Footer gates, closed by BLANK, TEST or RST_N alone
-    assign sensing  = sense_edge & ~blank & test & rst_n;
+    // Footer gates, closed by BLANK, TEST or RST_N alone. ARMED is in the gate
+    // as well because RST_N asserted while TEST is already low gives
+    // test_clear_n no edge, so in simulation sense_edge keeps its power-up X
+    // until the next BLANK fall. ARMED is known from the first clock in reset
+    // and is high whenever sense_edge is.
+    assign sensing  = sense_edge & armed & ~blank & test & rst_n;
     assign foot_on  = ~sensing;
     assign iso_on   = test_mode & cal_done;
     assign cal_on   = reset_done & calibrating;
