@@ -84,3 +84,8 @@ datasheet-plots: venv
 
 clean:
 	rm -rf $(BUILD)
+
+# Control logic's testbench and reset test in Icarus, outside signoff
+.PHONY: logic
+logic:
+	python3 benches/logic.py $(BUILD)/logic
