@@ -42,11 +42,12 @@ First review
        before the bias settles, and again after RST_N pulses or when TEST rises
        during calibration.
      - serious
-     - The logic arms only after synchronised TEST, CAL_DONE, eight cycles of
-       bias settling and BLANK seen high, and the footer opens at a BLANK
+     - The logic arms only after synchronised TEST, CAL_DONE, sixteen cycles
+       of bias settling and BLANK seen high, and the footer opens at a BLANK
        falling edge. BLANK, TEST and RST_N close it through gates.
      - func checks keeps_test_blank_low, keeps_reset_pulse and
-       keeps_test_in_calibration
+       keeps_test_in_calibration; the logic testbench's reset, TEST and
+       BLANK cases in every state (row logic_bench)
    * - R4
      - A reference modelled with 100 Mohm loses 3.5 to 9.5 nA into its own
        resistance, moving every threshold by up to 1.9 %.
@@ -97,7 +98,9 @@ Second review
      - Only a BLANK falling edge that finds the logic armed starts sensing. A
        flop clocked by that edge samples the armed state, is cleared by TEST
        or RST_N low, and drives the SENSING output that qualifies PASS_FAIL.
-     - func check keeps_early_blank, in the project's row arming_cases
+     - func check keeps_early_blank, in the project's row arming_cases; the
+       logic testbench moves BLANK edges across a whole clock period in 50 ns
+       steps (row logic_bench)
    * - S2
      - A TEST low shorter than one clock period is never seen by the TEST
        synchroniser, so the logic stays armed and the footer reopens when TEST
@@ -105,7 +108,8 @@ Second review
      - serious
      - TEST low clears the TEST synchroniser and the arming state at once, and
        its release passes through the synchroniser.
-     - func check keeps_test_glitch, in the project's row arming_cases
+     - func check keeps_test_glitch, in the project's row arming_cases; the
+       logic testbench's TEST lows of 50 to 950 ns (row logic_bench)
    * - S3
      - A trim found at 0 C and 1.08 V and used at 70 C and 1.32 V can drift by
        about 3 % in a mirror near weak inversion, which uses all of the
