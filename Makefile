@@ -6,8 +6,11 @@ VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 CORE_GDS := $(BUILD)/gds/hemtrip_core.gds
 CORNER ?= tt
+FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/hemtrip_ctrl/base
+LOGIC_NETLIST := $(BUILD)/gates/hemtrip_ctrl.spice
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all rtl venv pytest layout rules sensor test crossings mismatch datasheet-runs datasheet-plots clean
+.PHONY: all rtl venv pytest layout rules flow logic-netlist sensor test crossings mismatch datasheet-runs datasheet-plots clean
 
 all: rtl layout
 
@@ -38,12 +41,25 @@ layout:
 rules: venv layout
 	$(PYTHON) scripts/layout_rules.py $(CORE_GDS) hemtrip_core
 
+# Control logic through the OpenROAD flow, figures printed
+flow:
+	python3 flow/run.py $(BUILD)/flow
+
+$(FLOW_RESULTS)/6_final.v: rtl/hemtrip_ctrl.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl) flow/run.py
+	python3 flow/run.py $(BUILD)/flow
+
+# Routed logic on the kit's cells, which the idd testbench simulates
+logic-netlist: $(LOGIC_NETLIST)
+
+$(LOGIC_NETLIST): $(FLOW_RESULTS)/6_final.v rtl/hemtrip_ctrl.sv flow/logic_netlist.py
+	python3 flow/logic_netlist.py $< rtl/hemtrip_ctrl.sv $(KIT_CELLS) $@
+
 # Whole sensor through calibration and the function sequence, figures printed
 sensor: rtl layout
 	signoff sim signoff/hemtrip.toml func --corner $(CORNER)
 
 # Own tests and layout rules, then every configuration under signoff/, whole
-test: rtl pytest rules
+test: rtl pytest rules logic-netlist
 	bash scripts/signoff_all.sh
 
 # Block testbenches at the crossings of the specification's ranges, and the

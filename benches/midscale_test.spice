@@ -1,8 +1,6 @@
 * Stimulus shared by the vgnd and idd testbenches: midscale trim loaded after
 * reset, code 8, TEST set by each testbench
 
-.include sensor_fixture.spice
-
 .param rise=2n
 vvdd vdd 0 {vdd}
 vrst rst_src 0 pwl(0 0 2u 0 {2u+rise} {vdd})

@@ -1,5 +1,6 @@
 * Hemtrip virtual-ground rise while sensing, trim loaded at midscale
 
+.include sensor_fixture.spice
 .include midscale_test.spice
 
 vtest test_src 0 pwl(0 0 14u 0 {14u+rise} {vdd})

@@ -1,0 +1,153 @@
+import importlib.util
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+spec = importlib.util.spec_from_file_location("flow_run", ROOT / "flow" / "run.py")
+flow = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(flow)
+
+SETUP = (CASES / "flow_setup_slow.rpt").read_text()
+HOLD = (CASES / "flow_hold_fast.rpt").read_text()
+RULES = (CASES / "flow_rules_violated.rpt").read_text()
+ROUTING = (CASES / "flow_route_drc.rpt").read_text()
+
+
+def table(*rows):
+    return "Group                                    Slack\n" + "-" * 46 + "\n" + "".join(f"{name:<38}{slack:>8.4f}\n" for name, slack in rows)
+
+
+def test_worst_slack_known_answers():
+    assert flow.worst_slack(SETUP, "setup") == pytest.approx(19.0142, abs=1e-6)
+    assert flow.worst_slack(HOLD, "hold") == pytest.approx(0.1139, abs=1e-6)
+
+
+def test_worst_slack_keeps_sign():
+    assert flow.worst_slack(table(("CLK", 0.25), ("asynchronous", -0.0421)), "hold") == pytest.approx(-0.0421, abs=1e-6)
+
+
+@pytest.mark.parametrize("text", ["", "No paths found.\n", SETUP.replace("19.0142", "INF"), SETUP.replace("Group", "Grp"),
+                                  "\n".join(SETUP.splitlines()[:2])])
+def test_worst_slack_refuses_garbled_report(text):
+    with pytest.raises(flow.ReportError):
+        flow.worst_slack(text, "setup")
+
+
+def test_rule_violations_counts_every_section():
+    assert flow.rule_violations(RULES, "rules") == 7
+    assert flow.rule_violations("", "rules") == 0
+
+
+@pytest.mark.parametrize("text", [RULES.replace("max fanout", "max fan"), RULES.replace(" (VIOLATED)", "", 1), "Error: no design\n"])
+def test_rule_violations_refuses_garbled_report(text):
+    with pytest.raises(flow.ReportError):
+        flow.rule_violations(text, "rules")
+
+
+def test_routing_violations_known_answer():
+    assert flow.routing_violations(ROUTING, "drc") == 3
+    assert flow.routing_violations("", "drc") == 0
+
+
+@pytest.mark.parametrize("text", ["\n".join(ROUTING.splitlines()[:-1]), ROUTING.replace("bbox = (", "box = ("), "Number of violations = 2\n"])
+def test_routing_violations_refuses_garbled_report(text):
+    with pytest.raises(flow.ReportError):
+        flow.routing_violations(text, "drc")
+
+
+def test_antenna_violations():
+    assert flow.antenna_violations((CASES / "flow_antenna.log").read_text(), "log") == 3
+    with pytest.raises(flow.ReportError):
+        flow.antenna_violations("[INFO ANT-0001] Found 5 pin violations.\n", "log")
+
+
+def test_unconstrained_endpoints():
+    assert flow.unconstrained_endpoints((CASES / "flow_unconstrained.rpt").read_text(), "unconstrained") == 6
+    assert flow.unconstrained_endpoints("", "unconstrained") == 0
+    with pytest.raises(flow.ReportError):
+        flow.unconstrained_endpoints("Warning: There are 6 unconstrained endpoints.\n  cal_done\n", "unconstrained")
+
+
+def reports(folder, setup, hold):
+    folder.mkdir()
+    for corner in flow.CORNERS:
+        (folder / f"setup_{corner}.rpt").write_text(table(("CLK", setup[corner])))
+        (folder / f"hold_{corner}.rpt").write_text(table(("CLK", hold[corner])))
+        (folder / f"rules_{corner}.rpt").write_text("")
+    (folder / "rules_fast.rpt").write_text(RULES)
+    (folder / "unconstrained.rpt").write_text("")
+    (folder / "cells.rpt").write_text("cells 229\n")
+    shutil.copy(CASES / "flow_antenna.log", folder / "report.log")
+    shutil.copy(CASES / "flow_route_drc.rpt", folder / "drc.rpt")
+    return folder
+
+
+@pytest.mark.parametrize("setup, hold", [({"slow": 1.5, "fast": 3.0}, {"slow": 0.4, "fast": 0.2}),
+                                         ({"slow": 3.0, "fast": 1.5}, {"slow": 0.2, "fast": 0.4})])
+def test_figures_take_worst_corner_in_either_order(tmp_path, setup, hold):
+    folder = reports(tmp_path / "signoff", setup, hold)
+    found = flow.figures(folder, folder / "drc.rpt", folder / "report.log")
+    assert found["setup_slack_ns"] == pytest.approx(1.5)
+    assert found["hold_slack_ns"] == pytest.approx(0.2)
+    assert found["violations"] == 3 + 3 + 7
+    assert found["cells"] == 229
+
+
+@pytest.mark.parametrize("missing", ["hold_slow.rpt", "rules_fast.rpt", "drc.rpt", "report.log", "cells.rpt"])
+def test_figures_fail_on_missing_report(tmp_path, missing):
+    folder = reports(tmp_path / "signoff", {"slow": 1.0, "fast": 1.0}, {"slow": 1.0, "fast": 1.0})
+    (folder / missing).unlink()
+    with pytest.raises(flow.ReportError, match=missing.split(".")[0]):
+        flow.figures(folder, folder / "drc.rpt", folder / "report.log")
+
+
+spec = importlib.util.spec_from_file_location("logic_netlist", ROOT / "flow" / "logic_netlist.py")
+logic = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic)
+
+NETLIST = (CASES / "flow_netlist.v").read_text()
+RTL = (CASES / "flow_rtl.sv").read_text()
+KIT = logic.kit_ports((CASES / "flow_kit_cells.spice").read_text())
+
+EXPECTED = """.subckt counter VDD VSS clk rst_n code_1 code_0 done
+Xstate_0__DFF_PN0 state_0 clk _000 rst_n VDD VSS sg13g2_dfrbpq_1
+X_101 _000 code_1 state_0 VDD VSS sg13g2_nand2_1
+Xoutput4 done net4 VDD VSS sg13g2_buf_1
+X_102 net4 VDD VSS sg13g2_tiehi
+Xclkload0 unconnected_clkload0_Y clk VDD VSS sg13g2_inv_1
+.ends counter
+"""
+
+
+def test_kit_ports_join_continued_lines():
+    assert KIT["sg13g2_dfrbpq_1"] == ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"]
+    assert KIT["sg13g2_buf_1"] == ["X", "A", "VDD", "VSS"]
+
+
+def test_rtl_ports_in_order_with_widths():
+    assert logic.rtl_ports(RTL) == [("clk", None, None), ("rst_n", None, None), ("code", 1, 0), ("done", None, None)]
+
+
+def test_netlist_known_answer_in_kit_pin_order():
+    assert logic.spice(NETLIST, RTL, KIT) == EXPECTED
+
+
+def test_netlist_follows_kit_order_not_netlist_order():
+    kit = dict(KIT, sg13g2_nand2_1=["Y", "B", "A", "VDD", "VSS"])
+    assert "X_101 _000 state_0 code_1 VDD VSS sg13g2_nand2_1" in logic.spice(NETLIST, RTL, kit)
+
+
+@pytest.mark.parametrize("netlist, rtl, kit, message", [
+    (NETLIST, RTL, {name: ports for name, ports in KIT.items() if name != "sg13g2_tiehi"}, "lacks"),
+    (NETLIST.replace(".B(", ".C("), RTL, KIT, "pins"),
+    (NETLIST, RTL.replace("[1:0]", "[2:0]"), KIT, "ports"),
+    (NETLIST.replace("endmodule", " assign done = net4;\nendmodule"), RTL, KIT, "assign"),
+    (NETLIST.replace(".A(net4)", ".A(net4_)"), RTL, KIT, "share"),
+    ("", RTL, KIT, "module"),
+])
+def test_netlist_refuses_what_it_cannot_map(netlist, rtl, kit, message):
+    with pytest.raises(logic.NetlistError, match=message):
+        logic.spice(netlist, rtl, kit)
