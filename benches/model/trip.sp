@@ -1,0 +1,58 @@
+* Hemtrip trip threshold at code 8 after calibration by the logic
+
+.include ../sensor_fixture.spice
+
+* RST_N starts calibration at 5 us, TEST rises at 62 us, and a BLANK pulse
+* arms the logic and opens the footer at 85 us.
+.param rise=2n
+vvdd vdd 0 {vdd}
+vrst rst_src 0 pwl(0 0 5u 0 {5u+rise} {vdd})
+vload load_src 0 0
+vtrimi5 trimi5_src 0 0
+vtrimi4 trimi4_src 0 0
+vtrimi3 trimi3_src 0 0
+vtrimi2 trimi2_src 0 0
+vtrimi1 trimi1_src 0 0
+vtrimi0 trimi0_src 0 0
+vcode4 code4_src 0 0
+vcode3 code3_src 0 {vdd}
+vcode2 code2_src 0 0
+vcode1 code1_src 0 0
+vcode0 code0_src 0 0
+vtest test_src 0 pwl(0 0 62u 0 {62u+rise} {vdd})
+vblank blank_src 0 pwl(0 0 75u 0 {75u+rise} {vdd} 85u {vdd} {85u+rise} 0)
+
+* Ramp 0.9 to 1.1 of 32 uA in 190 us (33.7 nA/us), the rate of the trip
+* testbench's trimmed half, where halving it moved the trip by 0.17 %
+vdomain_current domain_current 0 pwl(0 0 75u 0 76u 28.8u 95u 28.8u 285u 35.2u)
+
+.control
+save v(vdd) v(pass_fail) v(cal_done) v(trim_o5) v(trim_o4) v(trim_o3) v(trim_o2) v(trim_o1) v(trim_o0)
+tran 0.1u 286u 0 0.5u
+meas tran supply find v(vdd) at=60u
+let half = supply/2
+
+* trim register once calibration is done
+meas tran done_level find v(cal_done) at=90u
+meas tran level5 find v(trim_o5) at=90u
+meas tran level4 find v(trim_o4) at=90u
+meas tran level3 find v(trim_o3) at=90u
+meas tran level2 find v(trim_o2) at=90u
+meas tran level1 find v(trim_o1) at=90u
+meas tran level0 find v(trim_o0) at=90u
+if done_level gt half
+  let trim_found = 32*(level5 gt half) + 16*(level4 gt half) + 8*(level3 gt half) + 4*(level2 gt half) + 2*(level1 gt half) + (level0 gt half)
+  print trim_found
+else
+  echo "error: calibration is not done at 90 us"
+end
+
+let crossing = -1
+meas tran crossing when v(pass_fail)=$&half rise=1 td=96u
+if (crossing gt 96u) and (crossing lt 285u)
+  let trip_ua = 28.8 + (35.2 - 28.8)*(crossing - 95u)/190u
+  print trip_ua
+else
+  echo "error: no trip between 0.9 and 1.1 of 32 uA"
+end
+.endc
