@@ -60,3 +60,21 @@ mismatch: rtl layout
 
 clean:
 	rm -rf $(BUILD)
+
+# Records of the model, outside CI; doc/records/ holds their results. A failed
+# simulation still leaves its row, marked none, and fails the target.
+RECORDS := signoff/records/hemtrip_records.toml
+RECORDS_OUT := $(BUILD)/records
+ALL_CODES := 1,2,3,4,5,6,7,8,9,10,11,12,13,14,15,16,17,18,19,20,21,22,23,24,25,26,27,28,29,30,31
+
+.PHONY: code-sweep model-mismatch
+
+code-sweep: rtl layout venv
+	-signoff sim $(RECORDS) code_sweep --corner tt --at code=$(ALL_CODES) -j 2 --out $(RECORDS_OUT)/code_sweep
+	-signoff sim $(RECORDS) model_blocks --corner tt --out $(RECORDS_OUT)/model_tt
+	$(PYTHON) model/code_sweep.py $(RECORDS_OUT)/code_sweep/spec/code_sweep \
+		$(RECORDS_OUT)/model_tt/spec/model_blocks/tt doc/records/code_sweep.csv
+
+model-mismatch: rtl layout venv
+	-signoff sim $(RECORDS) model_blocks --corner tt --samples 20 -j 2 --out $(RECORDS_OUT)/model_mismatch
+	$(PYTHON) model/mismatch.py $(RECORDS_OUT)/model_mismatch/spec/model_blocks doc/records/model_mismatch.csv

@@ -20,7 +20,7 @@ POINT = re.compile(r"^point (\w+)$")
 VALUE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})$")
 PLACEHOLDER = re.compile(r"@[A-Z]+@")
 
-# Names of each kind of point that ngspice prints, and how many of each
+# Values that the decks print for each kind of point
 POINT_KEYS = {
     "reference": ("reference_now", "supply_now"),
     "comparator": ("x_rising", "x_falling"),
@@ -37,7 +37,8 @@ MIDSCALE = 32
 TRIM_SETTINGS = [(8, 0)] + [(8, 1 << bit) for bit in range(model.TRIM_BITS - 1)] + [(8, 63), (8, MIDSCALE)]
 CODE_SETTINGS = [(1 << bit, MIDSCALE) for bit in range(model.CODE_BITS) if 1 << bit != 8]
 SETTINGS = TRIM_SETTINGS + CODE_SETTINGS + [(31, MIDSCALE), (31, MIDSCALE)]
-PINS = [(f"code{bit}", 0, bit) for bit in range(model.CODE_BITS)] + [(f"trim{bit}", 1, bit) for bit in range(model.TRIM_BITS)]
+PINS = ([(f"code{bit}", 0, bit) for bit in range(model.CODE_BITS)]
+        + [(f"trim{bit}", 1, bit) for bit in range(model.TRIM_BITS)])
 
 
 # Decks
@@ -234,7 +235,10 @@ def run(folder, name, text):
     return log
 
 
-def main():
+def main(arguments):
+    """The whole bench, or with the argument 'blocks' the blocks deck and the model alone."""
+    if arguments not in ([], ["blocks"]):
+        raise SystemExit(f"error: unknown arguments {' '.join(arguments)}")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist_path = os.environ["SIGNOFF_NETLIST"]
@@ -246,14 +250,15 @@ def main():
     try:
         blocks_log = run(folder, "blocks", deck(DECKS / "blocks.sp", header, netlist_path, netlist, blocks_fills))
         values = parameters(points(blocks_log))
-        noise_log = run(folder, "noise", deck(DECKS / "noise.sp", header, netlist_path, netlist, noise_fills))
-        noise_na = noise_figure(points(noise_log))
-        trip_log = run(folder, "trip", deck(DECKS / "trip.sp", header, netlist_path, netlist, {}))
-        transistor_trip = 1e-6 * figure(trip_log, "trip_ua")
-        transistor_trim = figure(trip_log, "trim_found")
         trim = model.calibrate(values)
         errors = model.code_errors(values)
         model_trip = model.trip_current(8, trim, values)
+        if not arguments:
+            noise_log = run(folder, "noise", deck(DECKS / "noise.sp", header, netlist_path, netlist, noise_fills))
+            noise_na = noise_figure(points(noise_log))
+            trip_log = run(folder, "trip", deck(DECKS / "trip.sp", header, netlist_path, netlist, {}))
+            transistor_trip = 1e-6 * figure(trip_log, "trip_ua")
+            transistor_trim = figure(trip_log, "trim_found")
     except ValueError as error:
         raise SystemExit(f"error: {error}") from None
 
@@ -262,16 +267,18 @@ def main():
     for code, error in errors.items():
         print(f"model_error_code_{code}_pct = {error:.4f}")
     print(f"trim_model = {trim}")
-    print(f"trim_transistors = {transistor_trim:.0f}")
     print(f"threshold_model_ua = {1e6 * model_trip:.4f}")
+    print(f"code_error_pct = {model.signed_worst(errors.values()):.4f}")
+    if arguments:
+        return
+    print(f"trim_transistors = {transistor_trim:.0f}")
     print(f"threshold_transistors_ua = {1e6 * transistor_trip:.4f}")
     print(f"ngspice_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     print("note: noise_na is an estimate from ngspice .noise, the noise at the comparator's input X from 1 Hz "
           "to 1 GHz over the gain from the domain current to X, at the code-8 trip with midscale trim")
-    print(f"code_error_pct = {model.signed_worst(errors.values()):.4f}")
     print(f"noise_na = {noise_na:.4f}")
     print(f"agreement_pct = {agreement(model_trip, transistor_trip):.4f}")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

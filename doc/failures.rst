@@ -241,3 +241,37 @@ The reference sink's input node stalled the comparator testbench
    the sink's input node, which carried only gate capacitance, at the moment
    the comparator flipped. The node now carries 100 fF of wiring, and every
    crossing runs through.
+
+Operating points of the joined blocks each needed gmin stepping
+   The model's block deck first stepped the code and trim pins with one
+   operating point a setting, and every point fell back to gmin stepping at
+   about a second each, 145 s of the corner's 5 minutes. A DC sweep of the
+   domain current converges point to point in 60 ms, so the deck now sweeps
+   the domain current for the copy, and a settings index whose pins follow
+   straight lines between settings for the DAC. The trim is measured bit by
+   bit, and the sum of the bits meets the direct run at trim 63 within
+   0.01 %. The deck takes 37 s at tt.
+
+The comparator's first stage could not be held in its linear range
+   For .noise at the trip, the domain current was searched by DC sweeps until
+   O1 crossed the mirror node. O1 crosses its range within about 0.5 nA of
+   domain current, and ngspice at reltol 1e-4 resolves a few nanoamps, so the
+   operating point landed at a rail. Tightening reltol to 1e-6 took 6.5
+   minutes and still missed. The noise is now taken at X, the comparator's
+   input, where 6 mV a nanoamp keeps the operating point linear.
+
+The open footer leaks more than budgeted at the fast corner's low V_SNS
+   The leak testbench holds VGND at 0.3 V, but at ff_hot the sense diode sits
+   at 0.075 V at code 1 and 0.16 V at code 8. There the open footer feeds
+   300 nA and 62 nA into VGND, and the isolating switch's gate 60 nA and
+   40 nA into SNS, against the footer's budget of 30 nA. The model carries
+   this current, which lowers the threshold by 0.9 % at code 4 at ff_hot. It
+   is listed in signoff/pending.
+
+The copy reads low at the top codes at ff_hot
+   After calibration at code 8 the model gives +4.27 % at code 31 at ff_hot
+   against the stretch limit of 4 %, since the mirror's error runs from
+   -1.6 % at code 8 to +2.6 % at code 31 while the copy's drain falls. The
+   other locked corners stay within -1.83 to +1.62 %. The binding row
+   code_sweep_model holds those three corners, and the stretch row
+   code_sweep_error prints the miss at ff_hot.

@@ -68,7 +68,8 @@ def sense_current(domain, parameters):
 # Threshold DAC
 
 def trim_scale(trim, parameters):
-    return TRIM_BASE + TRIM_LSB * sum(bit * weight for bit, weight in zip(bits(trim, TRIM_BITS), parameters.trim_weights))
+    steps = sum(bit * weight for bit, weight in zip(bits(trim, TRIM_BITS), parameters.trim_weights))
+    return TRIM_BASE + TRIM_LSB * steps
 
 
 def unit_current(trim, parameters):
@@ -85,6 +86,9 @@ def threshold_current(code, trim, parameters, calibrating=False):
 
 
 # Comparator, referred to the currents at X
+# The copy and the DAC are read with X held at the comparator's replica
+# reference, while X trips a few millivolts away. Moving X there takes the
+# conductance at X times that distance, which is the offset in current.
 
 def x_conductance(code, parameters):
     copy = float(np.interp(THRESHOLD_STEP * code, parameters.domain, parameters.copy_conductance))
@@ -101,7 +105,8 @@ def comparator_hysteresis(code, parameters):
 
 
 def comparator_high(copy, threshold, offset, hysteresis, was_high):
-    """CMP after a decision: high when the copy beats the threshold by the offset, less half the hysteresis if it was high."""
+    """CMP after a decision: high when the copy beats the threshold by the offset, plus half the
+    hysteresis from low or less half of it from high."""
     margin = offset - hysteresis / 2 if was_high else offset + hysteresis / 2
     return copy - threshold > margin
 

@@ -187,7 +187,8 @@ def test_parameters_known_answers():
     assert parameters.copy_conductance == pytest.approx(np.full(31, 5e-9), rel=1e-3)
     assert model.mirror_errors(parameters) == pytest.approx(np.full(31, 0.01), abs=1e-9)
     assert parameters.sense - parameters.domain == pytest.approx(np.full(31, 5e-9), abs=1e-14)
-    assert (parameters.comparator_reference, parameters.comparator_rising, parameters.comparator_falling) == (0.6, 0.603, 0.599)
+    trips = (parameters.comparator_reference, parameters.comparator_rising, parameters.comparator_falling)
+    assert trips == (0.6, 0.603, 0.599)
 
 
 def test_parameters_reverse_signs():
@@ -298,3 +299,123 @@ def test_inner_node_extracted_and_schematic():
     assert bench.inner_node(extracted, "xcore", "comparator", "ref") == "xcore.xcomparator_ref"
     assert bench.inner_node(".subckt hemtrip_comparator X\n.ends\n", "xcore", "comparator", "ref") == \
         "xcore.xcomparator.ref"
+
+
+# Records
+
+import code_sweep  # noqa: E402
+import mismatch  # noqa: E402
+
+
+def test_code_sweep_finds_runs_by_code(tmp_path):
+    for name in ("tt_code_1.0", "tt_code_31.0", "tt_code_8.0"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "run.log").write_text("trip_ua = 1.0\n")
+    (tmp_path / "other").mkdir()
+    assert sorted(code_sweep.transistor_runs(tmp_path)) == [1, 8, 31]
+
+
+def test_code_sweep_rows_known_answers(tmp_path):
+    (tmp_path / "tt_code_8.0").mkdir()
+    (tmp_path / "tt_code_8.0" / "run.log").write_text("trim_found = 3.1e+01\ntrip_ua = 3.2400000000e+01\n")
+    (tmp_path / "tt_code_4.0").mkdir()
+    (tmp_path / "tt_code_4.0" / "run.log").write_text("trim_found = 31\nerror: no trip between 0.9 and 1.1\n")
+    table = {row["code"]: row for row in code_sweep.rows(code_sweep.transistor_runs(tmp_path), ideal())}
+    assert len(table) == 31
+    row = table[8]
+    assert row["transistors_error_pct"] == pytest.approx(1.25)
+    assert row["model_ua"] == pytest.approx(31.75)
+    assert row["model_error_pct"] == pytest.approx(-100 / 128)
+    assert row["model_against_transistors_pct"] == pytest.approx(100 * (31.75 / 32.4 - 1))
+    assert (row["trim_transistors"], row["trim_model"]) == (31, 31)
+    assert table[4]["transistors_ua"] is None and table[4]["model_against_transistors_pct"] is None
+    assert table[5]["transistors_ua"] is None and table[5]["model_ua"] == pytest.approx(19.84375)
+
+
+def test_code_sweep_writes_its_maker_and_fails_on_missing_codes(tmp_path):
+    blocks = tmp_path / "blocks"
+    blocks.mkdir()
+    (blocks / "model_blocks.log").write_text(block_log())
+    sweep = tmp_path / "sweep"
+    sweep.mkdir()
+    output = tmp_path / "code_sweep.csv"
+    assert code_sweep.main([str(sweep), str(blocks), str(output)]) == 1
+    lines = output.read_text().splitlines()
+    assert lines[0].startswith("# Made by make code-sweep")
+    assert lines[1].startswith("code,transistors_ua,")
+    assert lines[2].startswith("1,none,none,")
+    assert len(lines) == 33
+
+
+def test_code_sweep_without_parameters_fails(tmp_path):
+    (tmp_path / "model_blocks.log").write_text(block_log().replace("point calibration", "point"))
+    with pytest.raises(SystemExit, match="no model parameters"):
+        code_sweep.main([str(tmp_path), str(tmp_path), str(tmp_path / "out.csv")])
+
+
+def test_mismatch_groups_cover_every_parameter():
+    grouped = [field for fields in mismatch.GROUPS.values() for field in fields] + list(mismatch.FIXED)
+    assert sorted(grouped) == sorted(field.name for field in model.Parameters.__dataclass_fields__.values())
+
+
+def test_mismatch_unflatten_round_trip():
+    parameters = ideal(copy=model.THRESHOLD_STEP * CODES / 32 * 1.01)
+    fields = mismatch.GROUPS["mirror"] + mismatch.GROUPS["reference"]
+    vector = mismatch.flatten(parameters, fields)
+    assert len(vector) == 1 + 31 * 3 + 1 + 1 + 1 + 6 + 5 + 1 + 1
+    again = mismatch.unflatten(vector, ideal(), fields)
+    assert np.array_equal(again.copy, parameters.copy)
+    assert again.trim_weights == parameters.trim_weights
+    with pytest.raises(ValueError):
+        mismatch.unflatten(vector[:-1], ideal(), fields)
+
+
+def test_mismatch_draws_keep_the_samples_spread():
+    samples = [ideal(calibration_source_error=0.01, comparator_rising=0.61),
+               ideal(calibration_source_error=-0.01, comparator_rising=0.59)]
+    drawn = mismatch.draws(samples, 4000, seed=3)
+    source = np.array([parameters.calibration_source_error for parameters in drawn])
+    rising = np.array([parameters.comparator_rising for parameters in drawn])
+    # two samples 0.02 apart have a sigma of 0.02/sqrt(2)
+    assert source.std() == pytest.approx(0.01 * np.sqrt(2), rel=0.05)
+    assert abs(source.mean()) < 0.001
+    assert rising.std() == pytest.approx(0.01 * np.sqrt(2), rel=0.05)
+    # groups are drawn apart, so the two are uncorrelated
+    assert abs(np.corrcoef(source, rising)[0, 1]) < 0.1
+    again = mismatch.draws(samples, 4000, seed=3)
+    assert [parameters.calibration_source_error for parameters in again] == list(source)
+
+
+def test_mismatch_needs_two_samples_of_one_sweep():
+    with pytest.raises(ValueError, match="two samples"):
+        mismatch.draws([ideal()], 10, seed=1)
+    other = ideal(domain=model.THRESHOLD_STEP * CODES * 1.01)
+    with pytest.raises(ValueError, match="domain"):
+        mismatch.draws([ideal(), other], 10, seed=1)
+
+
+def test_mismatch_table_known_answers_both_orders():
+    flat = {code: 0.0 for code in model.SWEEP_CODES}
+    first, second = {**flat, 5: -5.0}, {**flat, 5: 3.0, 6: 1.0}
+    for order in ([first, second], [second, first]):
+        rows = {row["code"]: row for row in mismatch.table([first, None], order + [None])}
+        assert rows[5]["mean_pct"] == pytest.approx(-1.0)
+        assert rows[5]["sigma_pct"] == pytest.approx(np.std([-5.0, 3.0], ddof=1))
+        assert (rows[5]["min_pct"], rows[5]["max_pct"]) == (-5.0, 3.0)
+        assert rows[5]["outside_limit"] == 1 and rows[5]["draws"] == 2
+        assert (rows["worst"]["min_pct"], rows["worst"]["max_pct"]) == (-5.0, 3.0)
+        assert rows["worst_of_samples"]["draws"] == 1 and rows["worst_of_samples"]["mean_pct"] == -5.0
+        assert rows["worst_of_samples"]["sigma_pct"] is None
+
+
+def test_mismatch_table_without_good_draws_fails():
+    with pytest.raises(ValueError):
+        mismatch.table([None], [None, None])
+
+
+def test_mismatch_samples_in_order(tmp_path):
+    for number in (10, 2, 1):
+        (tmp_path / f"tt_sample_{number}").mkdir()
+        (tmp_path / f"tt_sample_{number}" / "model_blocks.log").write_text("")
+    assert [path.parent.name for path in mismatch.sample_logs(tmp_path)] == ["tt_sample_1", "tt_sample_2",
+                                                                             "tt_sample_10"]
