@@ -21,7 +21,9 @@ class Parameters:
     """One corner or mismatch sample. Currents in A, voltages in V, conductances in S.
 
     The arrays hold one point for each code 1 to 31, taken with the domain at
-    that code's threshold and X held at the comparator's reference.
+    that code's threshold and X held at the comparator's reference. Each trim
+    bit's weight is its step in LSB of the drawn law, and each code bit's in
+    DAC units at midscale trim. Errors and shifts are fractions.
     """
 
     iref: float

@@ -109,7 +109,11 @@ def table(sample_errors, draw_errors):
     if not good:
         raise ValueError("no draw gave a threshold at every code")
     rows = [summary(code, [errors[code] for errors in good]) for code in model.SWEEP_CODES]
-    rows.append(summary("worst", [model.signed_worst(errors.values()) for errors in good]))
+    # The signed worst flips sign from draw to draw, so its sigma says little;
+    # the magnitude's does.
+    worst = [model.signed_worst(errors.values()) for errors in good]
+    rows.append(summary("worst", worst))
+    rows.append(summary("worst_magnitude", np.abs(worst)))
     samples = [errors for errors in sample_errors if errors is not None]
     rows.append(summary("worst_of_samples", [model.signed_worst(errors.values()) for errors in samples]))
     return rows

@@ -259,6 +259,11 @@ def test_trip_missing_or_failed_fails(log):
         bench.figure(log, "trip_ua")
 
 
+def test_bench_refuses_unknown_arguments():
+    with pytest.raises(SystemExit, match="unknown arguments"):
+        bench.main(["noise"])
+
+
 # Decks
 
 def test_setting_sources_follow_the_settings():
@@ -404,6 +409,7 @@ def test_mismatch_table_known_answers_both_orders():
         assert (rows[5]["min_pct"], rows[5]["max_pct"]) == (-5.0, 3.0)
         assert rows[5]["outside_limit"] == 1 and rows[5]["draws"] == 2
         assert (rows["worst"]["min_pct"], rows["worst"]["max_pct"]) == (-5.0, 3.0)
+        assert (rows["worst_magnitude"]["min_pct"], rows["worst_magnitude"]["mean_pct"]) == (3.0, 4.0)
         assert rows["worst_of_samples"]["draws"] == 1 and rows["worst_of_samples"]["mean_pct"] == -5.0
         assert rows["worst_of_samples"]["sigma_pct"] is None
 

@@ -23,7 +23,8 @@ vtest test_src 0 pwl(0 0 62u 0 {62u+rise} {vdd})
 vblank blank_src 0 pwl(0 0 75u 0 {75u+rise} {vdd} 85u {vdd} {85u+rise} 0)
 
 * Ramp 0.9 to 1.1 of 32 uA in 190 us (33.7 nA/us), the rate of the trip
-* testbench's trimmed half, where halving it moved the trip by 0.17 %
+* testbench's trimmed half. Halving it moved this trip at tt from 31.959 to
+* 31.889 uA (0.22 %). The model has no lag and reads about 0.5 % below it.
 vdomain_current domain_current 0 pwl(0 0 75u 0 76u 28.8u 95u 28.8u 285u 35.2u)
 
 .control
