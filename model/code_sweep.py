@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 import hemtrip_model as model
-from records import bench, write_csv
+from model_records import bench, write_csv
 
 CODES = range(1, 32)
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 import hemtrip_model as model
-from records import bench, write_csv
+from model_records import bench, write_csv
 
 # Parameters that vary together, one group a source of mismatch. The bias
 # block's reference units set the calibration source and the DAC alike.
