@@ -12,8 +12,8 @@
 vtest test_src 0 pwl(0 0 10u 0 {10u+rise} {vdd} 52u {vdd} {52u+rise} 0)
 
 * Sensing at 16 uA (PASS_FAIL low) from 32 us, at 48 uA (high) from 44 us.
-* Each window is four clock periods, since every clock edge of the logic at
-* transistor level costs about ten times the rest of the sensor.
+* Each window is four clock periods, since the logic at transistor level
+* makes every clock edge about eight times as costly.
 vblank blank_src 0 pwl(0 0 27u 0 {27u+rise} {vdd} 32u {vdd} {32u+rise} 0
 + 42u 0 {42u+rise} {vdd} 44u {vdd} {44u+rise} 0)
 vdomain_current domain_current 0 pwl(0 16u 42.5u 16u 43.5u 48u)

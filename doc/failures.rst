@@ -287,3 +287,45 @@ The copy reads low at the top codes at ff_hot
    other locked corners stay within -1.83 to +1.62 %. The binding row
    code_sweep_model holds those three corners, and the stretch row
    code_sweep_error prints the miss at ff_hot.
+
+An output delay against BLANK put a hold check on the footer gates
+   The first constraints gave FOOT_ON and SENSING an output delay of 0 against
+   BLANK. OpenSTA then checked hold on the path from the BLANK pin through
+   gates alone to FOOT_ON, with 0.06 ns of slack on the synthesised netlist at
+   the fast corner, and the flow's hold repair with its 0.1 ns margin would have
+   slowed the footer's opening and closing with buffers. Those paths now have a
+   maximum delay of 20 ns from BLANK, TEST and RST_N and from the flop that
+   starts sensing, and no hold check.
+
+A path from the armed state to the footer gates had no constraint
+   Once SENSING was gated by the armed state as well, the path from that CLK
+   flop to FOOT_ON and SENSING was covered by no constraint, since the footer
+   gates' maximum delays started at BLANK, TEST and RST_N only.
+   check_setup counted no unconstrained endpoint, because each of the two
+   outputs had other, constrained paths, and OpenSTA reports an endpoint's
+   worst path alone. The maximum delay of 20 ns now starts at CLK as well, and
+   the flow's report searches every pair of input or register and output for
+   a path with no constraint, which finds none.
+
+The routed logic draws twice its share of the supply budget
+   With the routed netlist at transistor level in the idd testbench, the logic
+   draws 1.08 uA at tt in test mode (both comparator states) and 1.08 uA in
+   normal mode, against 0.5 uA planned. The clocked state is still once armed,
+   but the clock tree and its dummy loads, 21 cells, and the clock pins of the
+   36 flops switch on every edge of CLK. The sensor with its logic draws
+   4.06 uA in test mode at code 8 against 6 uA, so the row is met. No clock
+   gating was added.
+
+The logic at transistor level made idd four times too long
+   The routed logic brings 2222 PSP devices. Over the first 5 us a Newton
+   iteration of the whole sensor cost 24 ms against 4 ms with the logic in
+   Icarus, and the run took 3993 iterations against 2774. A run over the
+   former 150 us was stopped after 15 minutes of CPU, and one over 67 us took
+   18.5 minutes. Looser tolerances were tried on the logic alone and on a
+   chain of five inverters and a flop. A reltol of 1e-3, or a chgtol of 1e-13
+   or 1e-12, cut the iterations by 1.6 to 3.3 times but raised the chain's
+   charge per clock cycle by 10 to 21 % against a reltol of 1e-5, and a reltol
+   of 1e-3 stopped the whole sensor with 'timestep too small' at 26.5 us. The
+   testbench keeps the project's tolerances and measures four clock periods in
+   each state, with TEST raised 4 us earlier. It still takes 17.5 minutes of
+   CPU at tt.

@@ -21,11 +21,11 @@ set_output_delay $io_delay -clock CLK [get_ports {iso_on cal_on bias_en dac_code
 set_input_delay 0 -clock CLK [get_ports {rst_n test}]
 set_false_path -from [get_ports {rst_n test}] -to [all_registers -async_pins]
 
-# Footer gates, opened by sense_edge and closed by BLANK, TEST or RST_N
-# through gates alone. They are bounded by a maximum delay only, which leaves
-# no hold check on a path that has no capturing register.
+# Footer gates, opened by sense_edge with the armed state and closed by
+# BLANK, TEST or RST_N through gates alone. They are bounded by a maximum delay
+# only, which leaves no hold check on a path that has no capturing register.
 set footer_delay 20
-set_max_delay $footer_delay -from [get_clocks BLANK] -to [get_ports {foot_on sensing}]
+set_max_delay $footer_delay -from [get_clocks {BLANK CLK}] -to [get_ports {foot_on sensing}]
 set_max_delay $footer_delay -from [get_ports {test rst_n}] -to [get_ports {foot_on sensing}]
 
 set_timing_derate -early 0.95

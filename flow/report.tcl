@@ -18,6 +18,23 @@ foreach corner {slow fast} {
 }
 
 check_setup -verbose -unconstrained_endpoints > $reports/unconstrained.rpt
+
+# Paths to outputs that no constraint covers, from every input and register.
+# OpenSTA reports an endpoint's worst path only, so a path that misses every
+# constraint hides behind a constrained one to the same output.
+set file [open $reports/unconstrained_paths.rpt w]
+set starts [concat [all_inputs] [all_registers -output_pins]]
+foreach output [all_outputs] {
+    foreach start $starts {
+        set key [expr {[llength [get_ports -quiet [get_full_name $start]]] ? "-from" : "-through"}]
+        foreach path_end [find_timing_paths -unconstrained $key $start -to $output -path_delay max] {
+            if {[$path_end is_unconstrained]} {
+                puts $file "from [get_full_name $start] to [get_full_name $output]"
+            }
+        }
+    }
+}
+close $file
 check_antennas -report_file $reports/antenna.rpt
 
 # Cells less fill

@@ -91,6 +91,15 @@ def unconstrained_endpoints(text, name):
     return int(head[1])
 
 
+def unconstrained_paths(text, name):
+    """Lines 'from START to OUTPUT' of the report's own search for paths with no constraint."""
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    for line in lines:
+        if not re.fullmatch(r"from \S+ to \S+", line):
+            raise ReportError(f"{name}: unreadable line '{line}'")
+    return len(lines)
+
+
 def cell_count(text, name):
     row = re.fullmatch(r"\s*cells (\d+)\s*", text)
     if not row:
@@ -119,8 +128,10 @@ def figures(reports, drc_report, report_log):
         "setup_slack_ns": min(setup.values()),
         "hold_slack_ns": min(hold.values()),
         "unconstrained_endpoints": unconstrained_endpoints(read(reports / "unconstrained.rpt"), "unconstrained.rpt"),
+        "unconstrained_paths": unconstrained_paths(read(reports / "unconstrained_paths.rpt"), "unconstrained_paths.rpt"),
         "cells": cell_count(read(reports / "cells.rpt"), "cells.rpt"),
     }
+    found["unconstrained"] = found["unconstrained_endpoints"] + found["unconstrained_paths"]
     found |= {f"setup_slack_{corner}_ns": setup[corner] for corner in CORNERS}
     found |= {f"hold_slack_{corner}_ns": hold[corner] for corner in CORNERS}
     return found
@@ -141,9 +152,9 @@ def main(arguments):
     platform = Path(flow_home) / "platforms" / PLATFORM
 
     # Stale results would let make skip a stage
-    for folder in ("results", "logs", "reports", "objects", "signoff"):
+    for folder in ("results", "logs", "reports", "objects", "sta"):
         shutil.rmtree(work / folder, ignore_errors=True)
-    reports = work / "signoff"
+    reports = work / "sta"
     reports.mkdir(parents=True)
 
     environment = dict(os.environ)

@@ -71,6 +71,13 @@ def test_unconstrained_endpoints():
         flow.unconstrained_endpoints("Warning: There are 6 unconstrained endpoints.\n  cal_done\n", "unconstrained")
 
 
+def test_unconstrained_paths():
+    assert flow.unconstrained_paths((CASES / "flow_unconstrained_paths.rpt").read_text(), "paths") == 2
+    assert flow.unconstrained_paths("", "paths") == 0
+    with pytest.raises(flow.ReportError):
+        flow.unconstrained_paths("Error: no design\n", "paths")
+
+
 def reports(folder, setup, hold):
     folder.mkdir()
     for corner in flow.CORNERS:
@@ -79,6 +86,7 @@ def reports(folder, setup, hold):
         (folder / f"rules_{corner}.rpt").write_text("")
     (folder / "rules_fast.rpt").write_text(RULES)
     (folder / "unconstrained.rpt").write_text("")
+    shutil.copy(CASES / "flow_unconstrained_paths.rpt", folder / "unconstrained_paths.rpt")
     (folder / "cells.rpt").write_text("cells 229\n")
     shutil.copy(CASES / "flow_antenna.log", folder / "report.log")
     shutil.copy(CASES / "flow_route_drc.rpt", folder / "drc.rpt")
@@ -88,17 +96,18 @@ def reports(folder, setup, hold):
 @pytest.mark.parametrize("setup, hold", [({"slow": 1.5, "fast": 3.0}, {"slow": 0.4, "fast": 0.2}),
                                          ({"slow": 3.0, "fast": 1.5}, {"slow": 0.2, "fast": 0.4})])
 def test_figures_take_worst_corner_in_either_order(tmp_path, setup, hold):
-    folder = reports(tmp_path / "signoff", setup, hold)
+    folder = reports(tmp_path / "sta", setup, hold)
     found = flow.figures(folder, folder / "drc.rpt", folder / "report.log")
     assert found["setup_slack_ns"] == pytest.approx(1.5)
     assert found["hold_slack_ns"] == pytest.approx(0.2)
     assert found["violations"] == 3 + 3 + 7
     assert found["cells"] == 229
+    assert found["unconstrained"] == 2
 
 
-@pytest.mark.parametrize("missing", ["hold_slow.rpt", "rules_fast.rpt", "drc.rpt", "report.log", "cells.rpt"])
+@pytest.mark.parametrize("missing", ["hold_slow.rpt", "rules_fast.rpt", "drc.rpt", "report.log", "cells.rpt", "unconstrained_paths.rpt"])
 def test_figures_fail_on_missing_report(tmp_path, missing):
-    folder = reports(tmp_path / "signoff", {"slow": 1.0, "fast": 1.0}, {"slow": 1.0, "fast": 1.0})
+    folder = reports(tmp_path / "sta", {"slow": 1.0, "fast": 1.0}, {"slow": 1.0, "fast": 1.0})
     (folder / missing).unlink()
     with pytest.raises(flow.ReportError, match=missing.split(".")[0]):
         flow.figures(folder, folder / "drc.rpt", folder / "report.log")
