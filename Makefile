@@ -52,7 +52,7 @@ $(FLOW_RESULTS)/6_final.v: rtl/hemtrip_ctrl.sv $(wildcard flow/*.mk flow/*.sdc f
 logic-netlist: $(LOGIC_NETLIST)
 
 $(LOGIC_NETLIST): $(FLOW_RESULTS)/6_final.v rtl/hemtrip_ctrl.sv flow/logic_netlist.py
-	python3 flow/logic_netlist.py $< rtl/hemtrip_ctrl.sv $(KIT_CELLS) $@
+	python3 flow/logic_netlist.py $< rtl/hemtrip_ctrl.sv $(KIT_CELLS) $(FLOW_RESULTS)/6_final.spef $@
 
 # Whole sensor through calibration and the function sequence, figures printed
 sensor: rtl layout

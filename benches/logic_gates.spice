@@ -1,4 +1,4 @@
-* Control logic at transistor level, the routed netlist of the OpenROAD flow on the kit's cells
+* Control logic at transistor level, the routed netlist of the OpenROAD flow on the kit's cells with its extracted wiring
 
 .include ../build/gates/hemtrip_ctrl.spice
 

@@ -308,16 +308,25 @@ A path from the armed state to the footer gates had no constraint
    a path with no constraint, which finds none.
 
 The routed logic draws twice its share of the supply budget
-   With the routed netlist at transistor level in the idd testbench, the logic
-   draws 1.08 uA at tt in test mode (both comparator states) and 1.08 uA in
-   normal mode, against 0.5 uA planned. The clocked state is still once armed,
-   but the clock tree and its dummy loads, 21 cells, and the clock pins of the
-   36 flops switch on every edge of CLK. The sensor with its logic draws
-   4.06 uA in test mode at code 8 against 6 uA, so the row is met. No clock
-   gating was added.
+   With the routed netlist and its extracted wiring at transistor level in the
+   idd testbench, the logic draws 1.17 uA at tt in test mode (both comparator
+   states) and in normal mode, against 0.5 uA planned. The clocked state is
+   still once armed, but the clock tree and its dummy loads, 21 cells on 0.1
+   pF of wiring, and the clock pins of the 36 flops switch on every edge of
+   CLK. A netlist one cell smaller without its wiring drew 1.08 uA. The sensor
+   with its logic draws 4.15 uA in test mode at code 8 against 6 uA, so the
+   row is met. No clock gating was added.
+
+The routed logic without its wiring stopped idd at a clock edge
+   With bare cells, whose inner and connecting nodes carried only device
+   capacitance, one netlist of the routed logic ran through and the next,
+   one cell larger, stopped idd with 'timestep too small' on CLK at 23.5 us.
+   The logic alone stopped the same way at 4.5 us. Each net of the logic now
+   carries its extracted capacitance from the flow's SPEF, 0.69 pF in all over
+   255 nets, coupling taken to ground, and both run through.
 
 The logic at transistor level made idd four times too long
-   The routed logic brings 2222 PSP devices. Over the first 5 us a Newton
+   The routed logic brings 2226 PSP devices. Over the first 5 us a Newton
    iteration of the whole sensor cost 24 ms against 4 ms with the logic in
    Icarus, and the run took 3993 iterations against 2774. A run over the
    former 150 us was stopped after 15 minutes of CPU, and one over 67 us took
@@ -327,5 +336,5 @@ The logic at transistor level made idd four times too long
    charge per clock cycle by 10 to 21 % against a reltol of 1e-5, and a reltol
    of 1e-3 stopped the whole sensor with 'timestep too small' at 26.5 us. The
    testbench keeps the project's tolerances and measures four clock periods in
-   each state, with TEST raised 4 us earlier. It still takes 17.5 minutes of
-   CPU at tt.
+   each state, with TEST raised 4 us earlier. With the wiring it still takes
+   18.5 minutes of CPU at tt.

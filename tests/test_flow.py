@@ -120,6 +120,8 @@ spec.loader.exec_module(logic)
 NETLIST = (CASES / "flow_netlist.v").read_text()
 RTL = (CASES / "flow_rtl.sv").read_text()
 KIT = logic.kit_ports((CASES / "flow_kit_cells.spice").read_text())
+SPEF = (CASES / "flow_netlist.spef").read_text()
+WIRES = logic.wire_capacitance(SPEF)
 
 EXPECTED = """.subckt counter VDD VSS clk rst_n code_1 code_0 done
 Xstate_0__DFF_PN0 state_0 clk _000 rst_n VDD VSS sg13g2_dfrbpq_1
@@ -127,6 +129,10 @@ X_101 _000 code_1 state_0 VDD VSS sg13g2_nand2_1
 Xoutput4 done net4 VDD VSS sg13g2_buf_1
 X_102 net4 VDD VSS sg13g2_tiehi
 Xclkload0 unconnected_clkload0_Y clk VDD VSS sg13g2_inv_1
+Xwire__000 _000 VSS cparasitic c=1.2313f
+Xwire_state_0 state_0 VSS cparasitic c=2.5000f
+Xwire_net4 net4 VSS cparasitic c=0.4000f
+Xwire_clk clk VSS cparasitic c=9.1806f
 .ends counter
 """
 
@@ -140,23 +146,35 @@ def test_rtl_ports_in_order_with_widths():
     assert logic.rtl_ports(RTL) == [("clk", None, None), ("rst_n", None, None), ("code", 1, 0), ("done", None, None)]
 
 
+def test_wire_capacitance_known_answer():
+    assert WIRES == pytest.approx({"_000_": 1.23126e-15, "state[0]": 2.5e-15, "net4": 0.4e-15, "clk": 9.1806e-15}, rel=1e-9)
+    assert logic.wire_capacitance(SPEF.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"))["clk"] == pytest.approx(9.1806e-18, rel=1e-9)
+
+
+@pytest.mark.parametrize("spef", [SPEF.replace("*C_UNIT 1 PF\n", ""), SPEF.replace("0.0025\n*CONN", "2.5f\n*CONN"), SPEF.split("*D_NET")[0]])
+def test_wire_capacitance_refuses_garbled_spef(spef):
+    with pytest.raises(logic.NetlistError):
+        logic.wire_capacitance(spef)
+
+
 def test_netlist_known_answer_in_kit_pin_order():
-    assert logic.spice(NETLIST, RTL, KIT) == EXPECTED
+    assert logic.spice(NETLIST, RTL, KIT, WIRES) == EXPECTED
 
 
 def test_netlist_follows_kit_order_not_netlist_order():
     kit = dict(KIT, sg13g2_nand2_1=["Y", "B", "A", "VDD", "VSS"])
-    assert "X_101 _000 state_0 code_1 VDD VSS sg13g2_nand2_1" in logic.spice(NETLIST, RTL, kit)
+    assert "X_101 _000 state_0 code_1 VDD VSS sg13g2_nand2_1" in logic.spice(NETLIST, RTL, kit, WIRES)
 
 
-@pytest.mark.parametrize("netlist, rtl, kit, message", [
-    (NETLIST, RTL, {name: ports for name, ports in KIT.items() if name != "sg13g2_tiehi"}, "lacks"),
-    (NETLIST.replace(".B(", ".C("), RTL, KIT, "pins"),
-    (NETLIST, RTL.replace("[1:0]", "[2:0]"), KIT, "ports"),
-    (NETLIST.replace("endmodule", " assign done = net4;\nendmodule"), RTL, KIT, "assign"),
-    (NETLIST.replace(".A(net4)", ".A(net4_)"), RTL, KIT, "share"),
-    ("", RTL, KIT, "module"),
+@pytest.mark.parametrize("netlist, rtl, kit, wires, message", [
+    (NETLIST, RTL, {name: ports for name, ports in KIT.items() if name != "sg13g2_tiehi"}, WIRES, "lacks"),
+    (NETLIST.replace(".B(", ".C("), RTL, KIT, WIRES, "pins"),
+    (NETLIST, RTL.replace("[1:0]", "[2:0]"), KIT, WIRES, "ports"),
+    (NETLIST.replace("endmodule", " assign done = net4;\nendmodule"), RTL, KIT, WIRES, "assign"),
+    (NETLIST.replace(".A(net4)", ".A(net4_)"), RTL, KIT, WIRES, "share"),
+    (NETLIST, RTL, KIT, dict(WIRES, net9=1e-15), "not in the netlist"),
+    ("", RTL, KIT, WIRES, "module"),
 ])
-def test_netlist_refuses_what_it_cannot_map(netlist, rtl, kit, message):
+def test_netlist_refuses_what_it_cannot_map(netlist, rtl, kit, wires, message):
     with pytest.raises(logic.NetlistError, match=message):
-        logic.spice(netlist, rtl, kit)
+        logic.spice(netlist, rtl, kit, wires)
