@@ -1,4 +1,4 @@
-* Hemtrip supply current against the threshold code, trim loaded at midscale
+* Hemtrip supply current against the threshold code, trim loaded at midscale, logic in Icarus
 
 .include sensor_fixture.spice
 

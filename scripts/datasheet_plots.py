@@ -34,6 +34,18 @@ def read_record(name):
     return table
 
 
+def read_table(name):
+    """Rows of a record with one line a code, after its first line."""
+    path = RECORDS / name
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].lower().startswith("# made by"):
+        raise SystemExit(f"error: {path} does not say what made it")
+    rows = list(csv.DictReader(lines[1:]))
+    if not rows:
+        raise SystemExit(f"error: {path} holds no row")
+    return rows
+
+
 def corner_of(point):
     return next((corner for corner in CORNERS if point == corner or point.startswith(corner + "_")), point)
 
@@ -102,7 +114,43 @@ def supply_current():
     save(figure, "supply_current.png")
 
 
+def threshold_code():
+    rows = read_table("code_sweep.csv")
+    codes = [int(row["code"]) for row in rows]
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(codes, [float(row["transistors_error_pct"]) for row in rows], marker="o", markersize=3, label="transistors, tt")
+    axes.plot(codes, [float(row["model_error_pct"]) for row in rows], marker="s", markersize=3, label="model, tt")
+    for limit in (-4, 4):
+        axes.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
+    axes.axvspan(0.5, 3.5, color="grey", alpha=0.1)
+    axes.set_xlabel("CODE")
+    axes.set_ylabel("Threshold error after calibration (%)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, "threshold_code.png")
+
+
+def threshold_mismatch():
+    rows = [row for row in read_table("model_mismatch.csv") if row["code"].isdigit()]
+    codes = [int(row["code"]) for row in rows]
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.fill_between(codes, [float(row["mean_minus_3sigma_pct"]) for row in rows],
+                      [float(row["mean_plus_3sigma_pct"]) for row in rows], alpha=0.3, label="mean +-3 sigma")
+    axes.plot(codes, [float(row["mean_pct"]) for row in rows], label="mean")
+    axes.plot(codes, [float(row["min_pct"]) for row in rows], ":", color="black", linewidth=0.8, label="least and greatest draw")
+    axes.plot(codes, [float(row["max_pct"]) for row in rows], ":", color="black", linewidth=0.8)
+    for limit in (-4, 4):
+        axes.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("CODE")
+    axes.set_ylabel("Threshold error after calibration (%)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, "threshold_mismatch.png")
+
+
 def main():
+    threshold_code()
+    threshold_mismatch()
     decision_time()
     vgnd()
     supply_current()

@@ -100,16 +100,25 @@ The project's own script, scripts/layout_rules.py, holds the core to two of the 
 
 ## Use
 
-The project needs `signoff`, the sign-off command of this machine (`signoff help`), together with ngspice 45 with its Icarus co-simulation library, Icarus Verilog, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. pytest and the klayout Python module come from PyPI into build/venv (requirements.txt).
+The project needs `signoff`, the sign-off command of this machine (`signoff help`), together with ngspice 45 with its Icarus co-simulation library, Icarus Verilog, Yosys, OpenROAD with its stock flow under `$FLOW_HOME`, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. pytest, numpy, scipy, matplotlib and the klayout Python module come from PyPI into build/venv (requirements.txt).
 
 Two commands do all set-up:
 
 | Command | What it does |
 |---|---|
 | `make sensor` | builds the logic and the core's layout and runs the whole sensor from a supply ramp through calibration and the function sequence at tt, printing its figures |
-| `make test` | builds everything, runs the project's pytest cases and the layout rule script, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on any failure, SIGNOFF FAIL or ERROR |
+| `make test` | builds everything (the logic's flow and its netlist on the kit's cells too), runs the project's pytest cases and the layout rule script, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on any failure, SIGNOFF FAIL or ERROR |
 
-Other targets are `make layout`, `make rules` and `make pytest`, and two that run outside CI and whose results doc/corners.rst keeps: `make crossings` runs each block's testbench at the crossings of the specification's ranges, and `make mismatch` runs the blocks' mismatch at tt.
+Other targets are `make layout`, `make rules`, `make pytest`, `make flow` (the logic's OpenROAD flow with its figures) and `make logic` (the logic's testbench and reset test). Several run outside CI and keep their results in the project:
+
+| Target | Runs | Results in |
+|---|---|---|
+| `make crossings` | each block's testbench at the crossings of the specification's ranges | doc/corners.rst |
+| `make mismatch` | the blocks' mismatch at tt | doc/corners.rst |
+| `make code-sweep` | the whole sensor's threshold at every code 1 to 31 at tt, against the model | doc/records/code_sweep.csv |
+| `make model-mismatch` | the model's threshold error over 300 draws of its parameters | doc/records/model_mismatch.csv |
+| `make datasheet-runs` | decision time against code, domain current and domain capacitance, VGND and supply current against code | doc/records/ |
+| `make datasheet-plots` | the datasheet's plots from doc/records | doc/*.png |
 
 ## Layout of the project
 
@@ -117,11 +126,13 @@ Other targets are `make layout`, `make rules` and `make pytest`, and two that ru
 |---|---|
 | cells/ | one SPICE subcircuit a block, with the reason for each size beside the device, and the levels above (hemtrip_core, hemtrip_analog) |
 | rtl/ | the control logic |
+| model/ | the Python model of the threshold after calibration, and the scripts of its records |
+| flow/ | the logic's OpenROAD configuration, constraints and script, and the writer of its netlist on the kit's cells |
 | layout/ | the core's drawing script and the script of its picture |
-| benches/ | the ngspice testbenches, the whole-sensor fixture and stimulus they share, the reference sink, and the drift testbench's script |
-| signoff/ | the configurations, the locked limits, the pending list, and the block configuration of the crossings |
-| scripts/ | the script behind `make test` and the layout rule script |
+| benches/ | the ngspice testbenches, the whole-sensor fixture and stimulus they share, the reference sink, the scripts of the drift, model and logic testbenches, and the logic's SystemVerilog testbenches |
+| signoff/ | the configurations, the locked limits, the pending list, and the configurations of the runs outside CI (crossings/, records/) |
+| scripts/ | the script behind `make test`, the layout rule script, and the datasheet's record and plot scripts |
 | tests/ | pytest cases of the project's own scripts, and planted faults in tests/faults/, each a patch applied to a copy |
-| doc/ | the design review, the design failures, corners and mismatch, and the core's picture |
+| doc/ | the datasheet and its plots, the design review, the design failures, corners and mismatch, and the records of the runs outside CI |
 
 The technique follows the clocked-bypass sensor of "Design of a Built-In Current Sensor for IDDQ Testing" (section V) and the mirror-comparison sensor of "Design of an IDDQ Test Circuit for CMOS Circuits" (section 2), both in translation.
