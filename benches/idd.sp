@@ -9,26 +9,26 @@
 * the logic's are measured. The reference branch flows from VDD and counts.
 
 * Test mode from 10 us, normal mode from 52 us
-vtest test_src 0 pwl(0 0 10u 0 {10u+rise} {vdd} 52u {vdd} {52u+rise} 0)
+vtest test_src 0 pwl(0 0 5u 0 {5u+rise} {vdd} 41u {vdd} {41u+rise} 0)
 
 * Sensing at 16 uA (PASS_FAIL low) from 32 us, at 48 uA (high) from 44 us.
 * Each window is four clock periods, since the logic at transistor level
 * makes every clock edge about eight times as costly.
-vblank blank_src 0 pwl(0 0 27u 0 {27u+rise} {vdd} 32u {vdd} {32u+rise} 0
-+ 42u 0 {42u+rise} {vdd} 44u {vdd} {44u+rise} 0)
-vdomain_current domain_current 0 pwl(0 16u 42.5u 16u 43.5u 48u)
+vblank blank_src 0 pwl(0 0 20u 0 {20u+rise} {vdd} 27u {vdd} {27u+rise} 0
++ 34u 0 {34u+rise} {vdd} 35u {vdd} {35u+rise} 0)
+vdomain_current domain_current 0 pwl(0 16u 34.2u 16u 34.7u 48u)
 
 .control
 save v(pass_fail) i(vvdd) i(vlogic)
-tran 0.1u 59u 0 0.5u
-meas tran supply_16u avg i(vvdd) from=38u to=42u
-meas tran supply_48u avg i(vvdd) from=48u to=52u
-meas tran supply_normal avg i(vvdd) from=55u to=59u
-meas tran logic_16u avg i(vlogic) from=38u to=42u
-meas tran logic_48u avg i(vlogic) from=48u to=52u
-meas tran logic_normal avg i(vlogic) from=55u to=59u
-meas tran pass_16u find v(pass_fail) at=41.5u
-meas tran pass_48u find v(pass_fail) at=51.5u
+tran 0.1u 46u 0 0.5u
+meas tran supply_16u avg i(vvdd) from=30u to=34u
+meas tran supply_48u avg i(vvdd) from=37u to=41u
+meas tran supply_normal avg i(vvdd) from=42u to=46u
+meas tran logic_16u avg i(vlogic) from=30u to=34u
+meas tran logic_48u avg i(vlogic) from=37u to=41u
+meas tran logic_normal avg i(vlogic) from=42u to=46u
+meas tran pass_16u find v(pass_fail) at=33.5u
+meas tran pass_48u find v(pass_fail) at=40.5u
 let sensor_16u_ua = -1e6*supply_16u
 let sensor_48u_ua = -1e6*supply_48u
 let sensor_normal_ua = -1e6*supply_normal

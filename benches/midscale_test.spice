@@ -4,7 +4,7 @@
 .param rise=2n
 vvdd vdd 0 {vdd}
 vrst rst_src 0 pwl(0 0 2u 0 {2u+rise} {vdd})
-vload load_src 0 pwl(0 {vdd} 10u {vdd} {10u+rise} 0)
+vload load_src 0 pwl(0 {vdd} 5u {vdd} {5u+rise} 0)
 vtrimi5 trimi5_src 0 {vdd}
 vtrimi4 trimi4_src 0 0
 vtrimi3 trimi3_src 0 0

@@ -65,9 +65,10 @@ First review
      - The logic runs as a co-simulation that draws nothing, so 0.8 uA of
        flip-flop current would not show in idd.
      - moderate
-     - The logic holds its clocked state still once armed, and idd is to run
-       the synthesised netlist at transistor level.
-     - not built yet, listed in signoff/pending
+     - The logic holds its clocked state still once armed, and idd runs
+       the routed netlist of the flow at transistor level.
+     - idd at tt with CLK running, both comparator states (logic 1.17 uA of
+       4.15 uA, over its 0.5 uA budget, listed in signoff/pending)
    * - R7
      - Rows that need the extracted core pass on the schematic in a
        configuration of kind models.
@@ -117,14 +118,14 @@ Second review
      - moderate
      - Trip runs that calibrate at one corner and measure at the other, with
        the same mismatch sample.
-     - not built yet, listed in signoff/pending
+     - drift testbench, rows drift_cold_to_hot and drift_hot_to_cold
    * - S4
      - The supply-current row passes while the logic draws nothing in
        simulation.
      - moderate
      - The row is shown as excluding the logic until idd runs the synthesised
        netlist with the clock running.
-     - listed in signoff/pending under the logic's current in idd
+     - idd with the routed logic at transistor level, row supply_current
 
 Review of the first cut
 -----------------------

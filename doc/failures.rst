@@ -338,3 +338,20 @@ The logic at transistor level made idd four times too long
    testbench keeps the project's tolerances and measures four clock periods in
    each state, with TEST raised 4 us earlier. With the wiring it still takes
    18.5 minutes of CPU at tt.
+
+The supply sweep did not finish with the logic at transistor level
+   The supply_sweep testbench first ran the routed logic at transistor level
+   like idd. With no domain current before sensing it stopped at 19 us with
+   'timestep too small' on VGND, and with 2 uA from the start it ran past
+   signoff's 30 minutes in 180 us of clocked simulation. The sweep now runs
+   the logic in Icarus, and the datasheet adds the logic's share from idd,
+   which does not depend on the code.
+
+The whole CI run took 41 minutes
+   With the model, the flow and the routed logic in idd added, .ci/run took
+   40 min 41 s on 8 cores. idd ran for 20.8 minutes and, queued behind 52
+   runs of the locked rows, ended last. KLU as the solver failed idd's
+   operating point. idd's windows now follow the earliest arming that the
+   logic allows, which cut its run from 18.5 to 15.8 minutes of CPU at tt with
+   the same figures (test_ua 4.155 uA). The run is still over the 30 minutes
+   aimed at, and signoff/pending says so.

@@ -108,7 +108,7 @@ def supply_current():
             axes.plot(codes, currents, style, marker="o", label=f"PASS_FAIL {state}, {corner_of(point)}")
     axes.axhline(6, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("CODE")
-    axes.set_ylabel("Supply current in test mode (uA)")
+    axes.set_ylabel("Supply in test mode, logic excluded (uA)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
     save(figure, "supply_current.png")

@@ -26,30 +26,42 @@ The mirror, the threshold DAC and the comparator carry ratio errors of several p
 
 ## Results
 
-Every figure below is from the last CI run, `signoff run signoff/hemtrip.toml` and `signoff run signoff/hemtrip_core.toml` on a clean clone. The sense mirror and the comparator (hemtrip_core) are simulated from their extracted layout, and the other blocks from their schematics with estimated wire loads. The control logic is co-simulated in Icarus, with the kit's buffers at transistor level between it and the analog blocks, and draws no current in these runs.
+Every figure below is from the last CI run, `signoff run signoff/hemtrip.toml` and `signoff run signoff/hemtrip_core.toml` on a clean clone, which ended SIGNOFF PASS for both. The sense mirror and the comparator (hemtrip_core) are simulated from their extracted layout, and the other blocks from their schematics with estimated wire loads. The control logic is co-simulated in Icarus in every whole-sensor testbench except idd, which runs its routed netlist on the kit's cells at transistor level. doc/datasheet.rst gives the sensor's use, its timing, the supply current against code and the plots, and its electrical table names the testbench of each row.
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
-| Function at typical (failed checks) | 0 | 0 | tt |
-| Function at every corner (failed checks) | 0 | 0 | tt, ss_cold, ss_hot, ff_hot |
-| Trip threshold error at code 8 after calibration, mean +-3 sigma of 10 samples | +-8 % | -2.1 to +2.0 % | ff_hot, ss_cold (worst) |
-| Trip threshold error at code 8, trim at midscale, mean +-3 sigma (reported) | none | -11.2 to +15.1 % | ss_cold (worst) |
+| Function at typical and at every corner (failed checks) | 0 | 0 | every corner |
+| Trip threshold error at code 8 after calibration, mean +-3 sigma of 10 samples | +-8 % | -2.1 to +2.0 % | ff_hot, ss_cold |
+| Trip threshold error at code 8, trim at midscale, mean +-3 sigma (reported) | none | -11.2 to +15.1 % | ss_cold |
 | Footer drop at 10 mA | 25 mV | 19.1 mV | ss_hot |
-| Virtual-ground rise at 48 uA, code 8 | 0.5 V | 0.30 V | ss_cold (worst) |
-| Decision time at 48 uA, code 8 | 5 us | 2.01 us | ss_cold (worst) |
+| Virtual-ground rise at 48 uA, code 8 | 0.5 V | 0.30 V | ss_cold |
+| Decision time at 48 uA, code 8 | 5 us | 2.01 us | ss_cold |
 | Clock cycles from reset release to CAL_DONE | 64 | 55 | every corner |
 | Calibrated code against the ideal code | 1 step | 0 steps | every corner |
-| Supply current in test mode at code 8, logic excluded | 6 uA | 2.98 uA | tt |
+| Supply current in test mode at code 8, logic included | 6 uA | 4.15 uA | tt |
 | Opened-footer leakage with VGND at VDD (stretch) | 300 nA | 10.6 nA | ff_hot |
+| Threshold error over codes 4 to 31, model (stretch) | 4 % | +4.27 %, missed | ff_hot |
+| Comparator noise referred to the domain current, estimate from .noise (stretch) | none | 30.6 nA rms | ss_cold |
+| Model against transistors at code 8 | +-3 % | -0.55 % | tt |
+| Logic testbench (failed checks) and unknown outputs after reset | 0 | 0 and 0 | no corner |
+| Flow violations, setup and hold slack at slow and fast Liberty with 5 % derate | 0, 0 ns, 0 ns | 0, 18.7 ns, 0.114 ns | no corner |
 | Arming cases of the project (failed checks) | 0 | 0 | every corner |
-| Trip at the earliest arming against one 50 us later (project) | 0.5 % | 0.0005 % | ss_hot (worst) |
-| Trip error calibrated at 0 C and 1.08 V, tripped at 70 C and 1.32 V, mean +-3 sigma of 10 samples (project) | +-8 % | -3.3 to +3.5 % | ff_hot, tt |
-| Trip error calibrated at 70 C and 1.32 V, tripped at 0 C and 1.08 V, mean +-3 sigma of 10 samples (project) | +-8 % | -4.2 to +2.2 % | ff_hot (worst) |
-| Copy ratio error before trim at 32 uA, hemtrip_core alone, mean +-3 sigma of 10 samples | +-15 % | -2.0 to +4.6 % | ss_cold (worst of tt, ss_cold, ff_hot) |
+| Trip at the earliest arming against one 50 us later (project) | 0.5 % | 0.0005 % | ss_hot |
+| Trip error calibrated at 0 C and 1.08 V, tripped at 70 C and 1.32 V, mean +-3 sigma of 10 samples (project) | +-8 % | -3.3 to +3.5 % | tt |
+| Trip error calibrated at 70 C and 1.32 V, tripped at 0 C and 1.08 V, mean +-3 sigma of 10 samples (project) | +-8 % | -4.2 to +2.2 % | ff_hot |
+| Model's code sweep, binding at tt, ss_cold and ss_hot (project) | +-4 % | -1.83 % | ss_hot |
+| Unconstrained paths of the logic (project) | 0 | 0 | no corner |
+| Copy ratio error before trim at 32 uA, hemtrip_core alone, mean +-3 sigma of 10 samples | +-15 % | -2.0 to +4.6 % | ss_cold |
 
-In normal mode, with the bias off, the sensor draws 0.134 uA at tt (idd.normal_ua, leakage only). At code 8 the decision takes 1.57 to 2.01 us over corners, and VGND reaches 0.18 to 0.30 V at 48 uA. The drift rows come from benches/drift.py, which searches the trim by operating points rather than through the logic and is described in doc/corners.rst with the crossing runs and the blocks' mismatch. The model and the logic's bench and flow are not built yet.
+The logic draws 1.17 uA of the 4.15 uA at code 8, mostly in its clock tree, which runs in every mode. In normal mode the analog part draws 0.135 uA with its bias off, and the whole 1.31 uA with CLK running. Four planted faults are caught: footer_width_per_finger by footer_drop (1062 mV), sense_edge_on_blank_rising by logic_bench (289 failed checks), dac_bit4_unit_short by the model's code sweep (-6.1 %), and copy_source_strap by LVS of the core. The drift rows come from benches/drift.py, which searches the trim by operating points rather than through the logic and is described in doc/corners.rst with the crossing runs and the blocks' mismatch.
 
-Rows that are not met, block budgets that are missed, and every part of the specification that is not built yet are listed in `signoff/pending`, which CI prints.
+Rows that are not met, block budgets that are missed, and the CI run time are listed in `signoff/pending`, which CI prints.
+
+## Model and logic
+
+model/hemtrip_model.py computes the threshold at each code after calibration from the blocks' measured parameters: the sense mirror's ratio at each code's copy current, the DAC's trim steps and code-bit weights, the calibration source against 64 x IREF, the comparator's offset and hysteresis referred to the domain, and the leakage that calibration does not see. It runs the six-bit search as the logic does. The model testbench (benches/model.py) measures those parameters with block decks at each corner, runs one whole-sensor trip at code 8 through the logic, and prints the model's agreement, its worst error over codes 4 to 31 and the comparator's noise. The model reads 0.50 to 0.55 % below the transistors at every corner, most of which is the transistor trip's lag on its ramp.
+
+The logic testbench (benches/logic/) runs rtl/hemtrip_ctrl.sv in Icarus around a behavioural comparator built from the model's equations. It lands the search on every ideal code from 1 to 62 and at both rails, loads trims, asserts RST_N in every state, moves BLANK edges across a whole clock period in 50 ns steps, and pulses TEST low for less than a clock, with 25537 checks. The reset test drives 512 instances of the RTL and of a Yosys netlist on the kit's cells through the input combinations and counts unknown outputs. flow/run.py takes the logic through the kit's stock OpenROAD flow at the slow and fast Liberty corners, and flow/logic_netlist.py writes the routed netlist with its extracted net capacitance as SPICE for idd.
 
 ## Trim and bias
 
