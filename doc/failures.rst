@@ -353,5 +353,5 @@ The whole CI run took 41 minutes
    runs of the locked rows, ended last. KLU as the solver failed idd's
    operating point. idd's windows now follow the earliest arming that the
    logic allows, which cut its run from 18.5 to 15.8 minutes of CPU at tt with
-   the same figures (test_ua 4.155 uA). The run is still over the 30 minutes
-   aimed at, and signoff/pending says so.
+   the same figures (test_ua 4.155 uA), and .ci/run then took 32 min 42 s,
+   still over the 30 minutes aimed at, which signoff/pending says.
