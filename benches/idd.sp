@@ -8,10 +8,10 @@
 * The domain has its own supply source, so only the sensor's VDD source and
 * the logic's are measured. The reference branch flows from VDD and counts.
 
-* Test mode from 10 us, normal mode from 52 us
+* Test mode from 5 us, normal mode from 41 us
 vtest test_src 0 pwl(0 0 5u 0 {5u+rise} {vdd} 41u {vdd} {41u+rise} 0)
 
-* Sensing at 16 uA (PASS_FAIL low) from 32 us, at 48 uA (high) from 44 us.
+* Sensing at 16 uA (PASS_FAIL low) from 27 us, at 48 uA (high) from 35 us.
 * Each window is four clock periods, since the logic at transistor level
 * makes every clock edge about eight times as costly.
 vblank blank_src 0 pwl(0 0 20u 0 {20u+rise} {vdd} 27u {vdd} {27u+rise} 0

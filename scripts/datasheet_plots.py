@@ -19,14 +19,20 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 SIZE = (4.8, 3.2)
 
 
-def read_record(name):
-    """{point: {figure: value}} of one record; a figure printed as none is left out."""
+def record_lines(name):
+    """The CSV lines of a record, after the first line that says what made it."""
     path = RECORDS / name
     lines = path.read_text().splitlines()
-    if not lines or not lines[0].startswith("# made by"):
+    if not lines or not lines[0].lower().startswith("# made by"):
         raise SystemExit(f"error: {path} does not say what made it")
+    return path, lines[1:]
+
+
+def read_record(name):
+    """{point: {figure: value}} of one record; a figure printed as none is left out."""
+    path, lines = record_lines(name)
     table = defaultdict(dict)
-    for row in csv.DictReader(lines[1:]):
+    for row in csv.DictReader(lines):
         if row["value"] != "none":
             table[row["point"]][row["figure"]] = float(row["value"])
     if not table:
@@ -35,12 +41,9 @@ def read_record(name):
 
 
 def read_table(name):
-    """Rows of a record with one line a code, after its first line."""
-    path = RECORDS / name
-    lines = path.read_text().splitlines()
-    if not lines or not lines[0].lower().startswith("# made by"):
-        raise SystemExit(f"error: {path} does not say what made it")
-    rows = list(csv.DictReader(lines[1:]))
+    """Rows of a record with one line a code."""
+    path, lines = record_lines(name)
+    rows = list(csv.DictReader(lines))
     if not rows:
         raise SystemExit(f"error: {path} holds no row")
     return rows
