@@ -10,7 +10,7 @@ FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/hemtrip_ctrl/base
 LOGIC_NETLIST := $(BUILD)/gates/hemtrip_ctrl.spice
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all rtl venv pytest layout rules flow logic-netlist sensor test crossings mismatch datasheet-runs datasheet-plots clean
+.PHONY: all rtl venv pytest layout rules flow logic-netlist sensor test checks crossings mismatch datasheet-runs datasheet-plots clean
 
 all: rtl layout
 
@@ -58,8 +58,13 @@ $(LOGIC_NETLIST): $(FLOW_RESULTS)/6_final.v rtl/hemtrip_ctrl.sv flow/logic_netli
 sensor: rtl layout
 	signoff sim signoff/hemtrip.toml func --corner $(CORNER)
 
-# Own tests and layout rules, then every configuration under signoff/, whole
-test: rtl pytest rules logic-netlist
+# Own tests and layout rules, then every configuration under signoff/, whole.
+# The processor time of all of it is printed, and more than 90 minutes fails,
+# so that a machine with two cores still finishes within CI's two hours.
+test:
+	python3 scripts/cpu_time.py --name "make test" --limit-minutes 90 -- $(MAKE) --no-print-directory checks
+
+checks: rtl pytest rules logic-netlist
 	bash scripts/signoff_all.sh
 
 # Block testbenches at the crossings of the specification's ranges, and the

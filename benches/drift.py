@@ -15,6 +15,7 @@ RUNS = {
 }
 FIGURES = ("trim_found", "drift_pct", "untrimmed_cold_pct")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PLACEHOLDER = re.compile(r"@[A-Z_]+@")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector", re.I | re.M)
 
 
@@ -25,7 +26,7 @@ def deck(header, netlist, calibrate, measure):
              ("MEASURE_TEMP", measure[0]), ("MEASURE_SUPPLY", measure[1]))
     for name, value in fills:
         body = body.replace(f"@{name}@", str(value))
-    if "@" in body:
+    if PLACEHOLDER.search(body):
         raise ValueError(f"{DECK.name} holds a placeholder that nothing fills")
     header = "\n".join(line for line in header.split("\n") if not line.lower().startswith(".temp"))
     return f"* trim drift\n{header}\n.include {netlist}\n{body}\n.end\n"

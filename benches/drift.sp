@@ -34,15 +34,16 @@ xcore vdd vss sns x vcasn vbp vbn en cmp hemtrip_core
 .control
 save v(cmp)
 
-* Each decision is a fresh operating point and 2 us of transient, which
-* settles the Schmitt trigger wherever the operating point left it. The
-* operating points take most of the time, so windows and steps are few.
-* Vectors live in the const plot so that they survive each transient.
+* Operating points cost most of the run, so each task takes as few as it
+* can. The search is one transient that waits 8 us a bit, as the logic's
+* does, and a threshold is where the comparator rises in a sweep of the domain
+* current. Vectors that must survive an analysis live in the const plot.
 let calibrate_temp = @CALIBRATE_TEMP@
 let calibrate_supply = @CALIBRATE_SUPPLY@
 let measure_temp = @MEASURE_TEMP@
 let measure_supply = @MEASURE_SUPPLY@
 let full_scale = 32u
+let bit_time = 8u
 let thresholds = vector(2)
 let trim_found = 0
 
@@ -55,19 +56,16 @@ while task le 2
   let supply = measure_supply
   let trim = trim_found
   let window = 0.1
-  let limit = 10
   if task eq 0
     let temp_now = calibrate_temp
     let supply = calibrate_supply
-    let trim = 0
-    let limit = 6
+    let trim = 32
   end
   if task eq 2
     let temp_now = 0
     let supply = 1.08
     let trim = 32
     let window = 0.2
-    let limit = 7
   end
   option temp = $&temp_now
   alter vvdd dc = $&supply
@@ -93,48 +91,53 @@ while task le 2
     let bit = bit - 1
   end
 
-  * search the trim from the top bit, or halve the domain current's window
-  let low = (1 - window)*full_scale
-  let high = (1 + window)*full_scale
-  let bit = 5
-  let count = 0
-  while count lt limit
-    if task eq 0
-      alter vtrim$&bit dc = $&supply
-    else
-      let middle = (low + high)/2
-      alter idomain_set dc = $&middle
+  if task eq 0
+    * search from the top bit, a stop at the end of each bit's wait
+    let stop_at = bit_time
+    while stop_at lt 5.5*bit_time
+      stop when time = $&stop_at
+      let stop_at = stop_at + bit_time
     end
-    tran 0.1u 2u
-    meas tran decided find v(cmp) at=1.9u
-    set decided_text = "$&decided"
-    setplot const
-    destroy all
-    let copy_wins = $decided_text gt half
-    if task eq 0
+    let last = 6*bit_time
+    tran 0.1u $&last 0 0.5u
+    let trim = 0
+    let bit = 5
+    while bit ge 0
+      let copy_wins = v(cmp)[length(v(cmp)) - 1] gt half
       if copy_wins
         let trim = trim + 2^bit
       else
         alter vtrim$&bit dc = 0
       end
       let bit = bit - 1
-    else
-      if copy_wins
-        let high = middle
-      else
-        let low = middle
+      if bit ge 0
+        alter vtrim$&bit dc = $&supply
+        resume
       end
     end
-    let count = count + 1
-  end
-
-  if task eq 0
-    let trim_found = trim
+    delete all
+    set trim_text = "$&trim"
   else
-    if (low le (1 - window)*full_scale) or (high ge (1 + window)*full_scale)
+    * threshold: the domain current swept up until the comparator rises, in
+    * steps of a thousandth of full scale for the window of 10 %
+    let low = (1 - window)*full_scale
+    let high = (1 + window)*full_scale
+    let step = (high - low)/200
+    dc idomain_set $&low $&high $&step
+    let crossing = -1
+    meas dc crossing when v(cmp)=$&half rise=1
+    if (crossing le low) or (crossing ge high)
       echo "error: the threshold lies outside its window of 32 uA"
     end
-    let thresholds[task - 1] = 100*((low + high)/2/full_scale - 1)
+    let threshold_now = 100*(crossing/full_scale - 1)
+    set threshold_text = "$&threshold_now"
+  end
+  setplot const
+  destroy all
+  if task eq 0
+    let trim_found = $trim_text
+  else
+    let thresholds[task - 1] = $threshold_text
   end
   let task = task + 1
 end

@@ -5,6 +5,9 @@
 .include sensor_macro.spice
 .include midscale_test.spice
 
+* Clock edges of a tester, since the logic's input stage draws current through them
+.param clock_edge=2n
+
 * The domain has its own supply source, so only the sensor's VDD source and
 * the logic's are measured. The reference branch flows from VDD and counts.
 

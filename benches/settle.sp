@@ -33,6 +33,9 @@ vblank blank_src 0 pwl(0 0 60u 0 {60u+rise} {vdd}
 vdomain_current domain_current 0 pwl(0 {low} {first} {low} {first+window} {low+slope*window}
 + {first+window+1u} {low} {second} {low} {second+window} {low+slope*window} {second+window+1u} {low})
 
+* Armed and blanked between the two measurements, a quiet window
+.param quiet_first_start={ceil((first + window)/1u) + 1} quiet_first_end={floor(second/1u) - 1}
+
 .tran 0.1u {second+window+2u} 0 0.5u
 
 .control

@@ -4,12 +4,13 @@
 
 * One transient holds both measurements, since the logic's co-simulation
 * can't be started twice in one ngspice session and a mismatch sample lives
-* only as long as the session. The search comes first, then RST_N pulses with
-* TRIM_LOAD high and midscale on TRIM_I.
+* only as long as the session. The search comes first, with TEST raised during
+* it so that the logic arms as soon as the bias has settled, then RST_N pulses
+* with TRIM_LOAD high and midscale on TRIM_I.
 .param rise=2n
 vvdd vdd 0 {vdd}
-vrst rst_src 0 pwl(0 0 5u 0 {5u+rise} {vdd} 292u {vdd} {292u+rise} 0 295u 0 {295u+rise} {vdd})
-vload load_src 0 pwl(0 0 291u 0 {291u+rise} {vdd} 305u {vdd} {305u+rise} 0)
+vrst rst_src 0 pwl(0 0 5u 0 {5u+rise} {vdd} 286u {vdd} {286u+rise} 0 288u 0 {288u+rise} {vdd})
+vload load_src 0 pwl(0 0 285u 0 {285u+rise} {vdd} 292u {vdd} {292u+rise} 0)
 vtrimi5 trimi5_src 0 {vdd}
 vtrimi4 trimi4_src 0 0
 vtrimi3 trimi3_src 0 0
@@ -21,27 +22,30 @@ vcode3 code3_src 0 {vdd}
 vcode2 code2_src 0 0
 vcode1 code1_src 0 0
 vcode0 code0_src 0 0
-vtest test_src 0 pwl(0 0 62u 0 {62u+rise} {vdd})
-vblank blank_src 0 pwl(0 0 75u 0 {75u+rise} {vdd} 85u {vdd} {85u+rise} 0
-+ 290u 0 {290u+rise} {vdd} 330u {vdd} {330u+rise} 0)
+vtest test_src 0 pwl(0 0 40u 0 {40u+rise} {vdd})
+vblank blank_src 0 pwl(0 0 70u 0 {70u+rise} {vdd} 79u {vdd} {79u+rise} 0
++ 284u 0 {284u+rise} {vdd} 315u {vdd} {315u+rise} 0)
 
 * Trimmed ramp 0.9 to 1.1 of 32 uA in 190 us (33.7 nA/us), untrimmed ramp 0.8
 * to 1.2 in 200 us. The comparator's lag grows as the square root of the rate;
 * halving the trimmed rate moved the trip at tt from -0.03 % to -0.20 %.
-vdomain_current domain_current 0 pwl(0 0 75u 0 76u 28.8u 95u 28.8u 285u 35.2u 290u 35.2u 291u 0
-+ 320u 0 321u 25.6u 340u 25.6u 540u 38.4u)
+vdomain_current domain_current 0 pwl(0 0 70u 0 71u 28.8u 89u 28.8u 279u 35.2u 284u 35.2u 285u 0
++ 304u 0 305u 25.6u 325u 25.6u 525u 38.4u)
+
+* Sensing from each BLANK fall is a quiet window, with the logic's outputs held
+.param quiet_first_start=80 quiet_first_end=283 quiet_second_start=316
 
 .control
 save v(vdd) v(pass_fail) v(iref)
-tran 0.1u 545u 0 0.5u
+tran 0.1u 530u 0 0.5u
 meas tran supply find v(vdd) at=60u
 let half = supply/2
-meas tran v_iref find v(iref) at=90u
+meas tran v_iref find v(iref) at=84u
 
 let crossing = -1
-meas tran crossing when v(pass_fail)=$&half rise=1 td=96u
-if (crossing gt 96u) and (crossing lt 285u)
-  let trip_ua = 28.8 + (35.2 - 28.8)*(crossing - 95u)/190u
+meas tran crossing when v(pass_fail)=$&half rise=1 td=90u
+if (crossing gt 90u) and (crossing lt 279u)
+  let trip_ua = 28.8 + (35.2 - 28.8)*(crossing - 89u)/190u
   let error_pct = (trip_ua/32 - 1)*100
   print trip_ua
   print error_pct
@@ -50,9 +54,9 @@ else
 end
 
 let crossing_untrimmed = -1
-meas tran crossing_untrimmed when v(pass_fail)=$&half rise=1 td=341u
-if (crossing_untrimmed gt 341u) and (crossing_untrimmed lt 540u)
-  let untrimmed_ua = 25.6 + (38.4 - 25.6)*(crossing_untrimmed - 340u)/200u
+meas tran crossing_untrimmed when v(pass_fail)=$&half rise=1 td=326u
+if (crossing_untrimmed gt 326u) and (crossing_untrimmed lt 525u)
+  let untrimmed_ua = 25.6 + (38.4 - 25.6)*(crossing_untrimmed - 325u)/200u
   let untrimmed_error_pct = (untrimmed_ua/32 - 1)*100
   print untrimmed_ua
   print untrimmed_error_pct

@@ -330,12 +330,15 @@ corners, against 2.4 % before.
 The drift testbench (benches/drift.py with benches/drift.sp) holds the rows
 drift_cold_to_hot and drift_hot_to_cold. On one mismatch sample, one ngspice
 run searches the trim at 0 C and 1.08 V and measures the code-8 threshold with
-that trim at 70 C and 1.32 V, and a second run does the reverse. Each decision
-is an operating point and 2 us of transient, and the threshold is found by
-halving a window of +-10 % of 32 uA ten times. Both runs also measure the
-untrimmed threshold at 0 C and 1.08 V, which came out equal to the printed
-four decimals in all 30 samples of the CI run, so both runs of a sample see the
-same mismatch. In that run the threshold error at mean +-3 sigma of 10 samples
+that trim at 70 C and 1.32 V, and a second run does the reverse. The search
+is one transient that sets a bit every 8 us, as the logic does, and the
+threshold is where the comparator rises in a DC sweep of the domain current
+over +-10 % of 32 uA in steps of 0.1 %. A sweep carries no ramp's lag, and each
+operating point costs about 2 s of processor time, which the first cut spent
+on every one of its 23 decisions. Both runs also measure the untrimmed
+threshold at 0 C and 1.08 V, which came out equal to the printed four decimals
+in all 30 samples of the CI run, so both runs of a sample see the same
+mismatch. In that run the threshold error at mean +-3 sigma of 10 samples
 was -3.3 to +3.5 % calibrated cold and tripped hot, and -4.2 to +2.2 %
 calibrated hot and tripped cold, against +-8 %. Both include the calibration
 source's mismatch and the last trim step, as threshold_error does.

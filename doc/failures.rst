@@ -355,3 +355,31 @@ The whole CI run took 41 minutes
    logic allows, which cut its run from 18.5 to 15.8 minutes of CPU at tt with
    the same figures (test_ua 4.155 uA), and .ci/run then took 32 min 42 s,
    still over the 30 minutes aimed at, which signoff/pending says.
+
+A digital clock into the co-simulation reported time reversals
+   With the clock made by an XSPICE oscillator straight into the logic, the
+   trip testbench ran 2.6 times faster with the same figures, but the Icarus
+   shim reported 13 time reversals, each where the logic's outputs changed in
+   calibration or in the reload. ngspice runs the co-simulation once a step
+   has converged and may still reject that step for its truncation error, so
+   the logic has already passed the clock edge when the analog side steps
+   back. The oscillator now clocks the logic only in quiet windows, where its
+   outputs hold and its one changing input is the comparator, and the pin's
+   clock with 100 ns edges runs everywhere else.
+
+The drift testbench's ramps read 0.5 % high
+   Operating points cost most of the drift run, so the first rework searched
+   the trim in one transient and took each threshold from a ramp at the trip
+   testbench's rates. At tt the thresholds moved by +0.5 % and +0.8 % against
+   the halving search, which is the ramp's lag that the model's agreement row
+   shows as well. A DC sweep of the domain current carries no lag, and its
+   thresholds agree with the halving search within 0.06 %.
+
+A calibration scan of 8 us a code read the ideal code one step high
+   At tt the copy loses at code 32 by so little that the comparator falls 7.4
+   to 7.6 us after the code is loaded, so a reading at 7.5 us turns on a few
+   tens of nanoseconds. A scan of the five codes around the searched one read
+   code 32 as a win, and so did the full scan once the clock had 100 ns edges,
+   which load each code 20 to 45 ns later. Each code of the scan now waits
+   16 us and is read at 15.5 us, which reads code 32 as a loss, as the full
+   scan with 2 ns edges did.

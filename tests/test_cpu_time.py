@@ -1,0 +1,67 @@
+import importlib.util
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("cpu_time", ROOT / "scripts" / "cpu_time.py")
+cpu_time = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(cpu_time)
+
+# A child that spends one second of its own processor time, and one that sleeps
+BURN = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 1.0: pass\n"
+SLEEP = "import time\ntime.sleep(1.0)\n"
+
+
+def seconds(line):
+    return float(line.split("(")[1].split(" s ")[0])
+
+
+def test_known_answer_of_a_busy_child(capsys):
+    assert cpu_time.main(["--name", "busy", "--limit-minutes", "1", "--", sys.executable, "-c", BURN]) == 0
+    line = capsys.readouterr().out.strip()
+    assert line.startswith("busy: ")
+    assert 0.9 <= seconds(line) <= 1.6
+
+
+def test_sleep_is_not_processor_time(capsys):
+    assert cpu_time.main(["--name", "idle", "--limit-minutes", "1", "--", sys.executable, "-c", SLEEP]) == 0
+    line = capsys.readouterr().out.strip()
+    assert seconds(line) < 0.5
+    assert "1.0 minutes of wall time" not in line
+
+
+def test_grandchildren_count(capsys):
+    inner = f"import subprocess, sys\nsubprocess.run([sys.executable, '-c', {BURN!r}])\n"
+    assert cpu_time.main(["--name", "nested", "--limit-minutes", "1", "--", sys.executable, "-c", inner]) == 0
+    assert seconds(capsys.readouterr().out) >= 0.9
+
+
+def test_over_limit_fails(capsys):
+    assert cpu_time.main(["--name", "busy", "--limit-minutes", "0.005", "--", sys.executable, "-c", BURN]) == 1
+    captured = capsys.readouterr()
+    assert "busy: " in captured.out
+    assert "error: busy took" in captured.err
+
+
+def test_failed_command_keeps_its_status(capsys):
+    assert cpu_time.main(["--name", "failing", "--limit-minutes", "1", "--", sys.executable, "-c", "raise SystemExit(3)"]) == 3
+    assert "failing: " in capsys.readouterr().out
+
+
+def test_missing_command_fails(capsys):
+    assert cpu_time.main(["--name", "missing", "--limit-minutes", "1", "--", "/nonexistent/command"]) == 1
+    assert "can't run" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("argv", [
+    ["--name", "x", "--limit-minutes", "ninety", "true"],
+    ["--name", "x", "--limit-minutes", "0", "true"],
+    ["--name", "x", "--limit-minutes", "90"],
+    ["--limit-minutes", "90", "true"],
+])
+def test_garbled_arguments_fail(argv):
+    with pytest.raises(SystemExit) as raised:
+        cpu_time.main(argv)
+    assert raised.value.code == 2
