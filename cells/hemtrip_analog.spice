@@ -23,7 +23,7 @@ xbuf_trim1 trim1_b TRIM1 VDD VSS sg13g2_buf_1
 xbuf_trim0 trim0_b TRIM0 VDD VSS sg13g2_buf_1
 
 * Blocks
-xswitch VDD VSS VGND SNS foot_b iso_b hemtrip_switch
+xswitch VDD VSS VGND SNS foot_b iso_b cal_b hemtrip_switch
 xbias VDD VSS IREF en_b VBP VCASP VBN VCASN hemtrip_bias
 xcalsrc VDD SNS VBP VCASP cal_b VSS hemtrip_calsrc
 xdac VDD VSS X VBP VCASP VBN trim0_b trim1_b trim2_b trim3_b trim4_b trim5_b

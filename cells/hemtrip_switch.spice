@@ -1,6 +1,6 @@
 * hemtrip_switch
 
-.subckt hemtrip_switch VDD VSS VGND SNS FOOT_ON ISO_ON
+.subckt hemtrip_switch VDD VSS VGND SNS FOOT_ON ISO_ON CAL_ON
 
 * Stacked footer
 XMF1 vgnd_strap foot_gate MID VSS sg13_lv_nmos w=1200u l=0.13u ng=240
@@ -13,22 +13,30 @@ RSTRAP2 vss_strap VSS r={0.2*res_rpara}
 * VSS strap, estimate
 
 * Middle node pull-up
-XMPU MID foot_pull_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-* holds MID against 2 uA of MF2 leakage, ff_hot
+XMPU MID foot_pull_n mid_stack VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMPUS mid_stack foot_pull_n VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+* holds MID against 2 uA of MF2 leakage, ff_hot, in series as MID sits at VSS in normal mode
 
 * Footer gate driver
+* Stack each device that is off in normal mode with VDD across it, two in series of
+* twice the width. That keeps the drive and halves the leakage at tt and ff_hot.
 XMN1 foot_b FOOT_ON VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMP1 foot_b FOOT_ON VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMP1 foot_b FOOT_ON foot_b_stack VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMP1S foot_b_stack FOOT_ON VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * light load on the kit buffer
-XMN2 foot_2 foot_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMN2B foot_2 foot_pull_on VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMN2 foot_2 foot_b foot_2_stack VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMN2S foot_2_stack foot_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMN2B foot_2 foot_pull_on foot_2_stack VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMN2BS foot_2_stack foot_pull_on VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMP2 foot_2 foot_b foot_nor VDD sg13_lv_pmos w=4u l=0.13u ng=1
 XMP2B foot_nor foot_pull_on VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 * NOR holds the footer off until the pull-up is off, series PMOS doubled
 XMN3 foot_3 foot_2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
-XMP3 foot_3 foot_2 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
+XMP3 foot_3 foot_2 foot_3_stack VDD sg13_lv_pmos w=12u l=0.13u ng=4
+XMP3S foot_3_stack foot_2 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4
 * taper 3
-XMN4 foot_gate foot_3 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XMN4 foot_gate foot_3 foot_gate_stack VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XMN4S foot_gate_stack foot_3 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
 XMP4 foot_gate foot_3 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
 * 2.9 pF of footer gate, 50 ns allowed, ss_hot
 XCGATE foot_gate VSS cparasitic c=150f
@@ -43,38 +51,78 @@ XMN7 nand_foot foot_low VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMP6 foot_pull_n foot_b VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMP7 foot_pull_n foot_low VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 * pull-up on only with FOOT_ON low and the footer gate low
-XMN8 foot_pull_on foot_pull_n VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1
-XMP8 foot_pull_on foot_pull_n VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-* weak NMOS, low only once the pull-up gate is near VDD
+XMN8 foot_pull_on foot_pull_n VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
+XMP8 foot_pull_on foot_pull_n foot_pull_stack VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XMP8S foot_pull_stack foot_pull_n VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+* weak NMOS, low only once the pull-up gate is near VDD, 0.15 um2 as it is on in normal mode
 
 * Isolating switch
 XMI1 VGND iso_gate ISO_MID VSS sg13_lv_nmos w=64u l=0.3u ng=8
 XMI2 ISO_MID iso_gate SNS VSS sg13_lv_nmos w=64u l=0.3u ng=8
 * 22 mV at 186 uA, ss_cold, SNS 0.42 V, 0.3 um clears the short-channel Vt rise
-XMPI ISO_MID iso_pull_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-* pulls ISO_MID to VDD while off, since one switch of equal drop leaks 0.1 uA at ff_hot
+XMPI ISO_MID iso_pull_n iso_mid_stack VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMPIS iso_mid_stack iso_pull_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* pulls ISO_MID to VDD in calibration only, since one switch of equal drop leaks 0.1 uA at ff_hot
+XMPD ISO_MID iso_pull_down VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* holds ISO_MID at VSS in normal mode, so neither switch device sees V_DS, least gate area as it is on there
 
 * Isolating switch driver
-XMN11 iso_b ISO_ON VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* Stacked as the footer driver
+XMN11 iso_b ISO_ON iso_b_stack VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMN11S iso_b_stack ISO_ON VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMP11 iso_b ISO_ON VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * light load on the kit buffer
 XMN12 iso_gate iso_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMN12B iso_gate iso_pull_on VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XMP12 iso_gate iso_b iso_nor VDD sg13_lv_pmos w=8u l=0.13u ng=2
-XMP12B iso_nor iso_pull_on VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
-* NOR holds the switch off until its pull-up is off, 38 um2 of gate, no timing limit
+XMN12C iso_gate iso_down_on VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMP12 iso_gate iso_b iso_nor VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XMP12B iso_nor iso_pull_on iso_nor_down VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XMP12C iso_nor_down iso_down_on VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+* NOR holds the switch off until its pull-up and pull-down are off, narrow series PMOS as the
+* 38 um2 of switch gate has no timing limit
 XCISO iso_gate VSS cparasitic c=30f
 * switch gate line, estimate
-XMN13 iso_low iso_gate VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMN13 iso_low iso_gate iso_low_stack VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMN13S iso_low_stack iso_gate VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMP13 iso_low iso_gate VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1
-* weak PMOS, trips below 0.3 V
+* weak PMOS, trips below 0.3 V, NMOS stacked at the width of one, no timing limit
 XMN14 iso_pull_n iso_b nand_iso VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMN15 nand_iso iso_low VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMN15 nand_iso iso_low nand_iso_low VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMN17 nand_iso_low iso_down_low nand_iso_down VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMN18 nand_iso_down CAL_ON VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMP14 iso_pull_n iso_b VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMP15 iso_pull_n iso_low VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-* pull-up on only with ISO_ON low and the switch gate low
-XMN16 iso_pull_on iso_pull_n VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1
-XMP16 iso_pull_on iso_pull_n VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-* weak NMOS, low only once the pull-up gate is near VDD
+XMP17 iso_pull_n iso_down_low VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP18 iso_pull_n CAL_ON VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+* pull-up on only in calibration, with ISO_ON low and the switch and pull-down gates low
+* inputs low in normal mode at the VSS end, which leaves the devices above little gate voltage
+XMN16 iso_pull_on iso_pull_n VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
+XMP16 iso_pull_on iso_pull_n iso_pull_stack VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMP16S iso_pull_stack iso_pull_n VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+* weak NMOS, low only once the pull-up gate is near VDD, 0.15 um2 as it is on in normal mode,
+* PMOS stacked at the width of one, no timing limit
+
+* Break-before-make for the pull-down
+XMN19 iso_pull_down CAL_ON iso_down_stack VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMN19S iso_down_stack CAL_ON VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMN20 iso_pull_down ISO_ON iso_down_stack VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMN20S iso_down_stack ISO_ON VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMN21 iso_pull_down iso_gate iso_down_stack VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMN21S iso_down_stack iso_gate VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMN22 iso_pull_down iso_pull_on iso_down_stack VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMN22S iso_down_stack iso_pull_on VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMP19 iso_pull_down CAL_ON iso_down_nor1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMP20 iso_down_nor1 ISO_ON iso_down_nor2 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMP21 iso_down_nor2 iso_gate iso_down_nor3 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMP22 iso_down_nor3 iso_pull_on VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+* pull-down on only with CAL_ON and ISO_ON low, the switch gate below an NMOS threshold and the
+* pull-up off, four minimum PMOS in series against NMOS pairs as strong as one of 0.3 um
+XMN23 iso_down_low iso_pull_down VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMP23 iso_down_low iso_pull_down VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1
+* weak PMOS, high only once the pull-down gate is below 0.3 V, small NMOS as it is on in normal mode
+XMN24 iso_down_on iso_down_low iso_down_on_stack VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMN24S iso_down_on_stack iso_down_low VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMP24 iso_down_on iso_down_low VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+* high while the pull-down may conduct, holds the switch off
 
 .ends hemtrip_switch

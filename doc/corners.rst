@@ -80,19 +80,19 @@ table gives the worst figure over the nine crossings and where it fell.
      - footer
      - footer gate on and off after FOOT_ON
      - 50 ns, 100 ns
-     - 4.3 ns, 2.3 ns, ss_bcs
+     - 5.4 ns, 2.5 ns, ss_bcs
      - met
    * - hemtrip_switch
      - leak
      - current drawn from VGND by the open footer, VGND at V_SNS
      - 30 nA
-     - 19.7 nA, ff_wcs
+     - 19.3 nA, ff_wcs
      - met
    * - hemtrip_switch
      - leak
      - the same with VGND at VDD
      - 300 nA
-     - 10.6 nA, ff_wcs
+     - 10.8 nA, ff_wcs
      - met
    * - hemtrip_switch
      - leak
@@ -106,6 +106,12 @@ table gives the worst figure over the nine crossings and where it fell.
      - 0.6 uA at tt
      - 2.1 uA, ff_wcs
      - reported
+   * - hemtrip_analog
+     - leak
+     - supply current in normal mode
+     - 300 nA at ff_hot
+     - 949 nA, ff_wcs
+     - missed
    * - hemtrip_bias
      - bias
      - supply current

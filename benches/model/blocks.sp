@@ -21,7 +21,7 @@ idomain 0 vgnd 32u
 cdomain vgnd 0 200p
 vfoot foot_on 0 0
 viso iso_on 0 {vdd}
-xswitch vdd vss vgnd switch_sns foot_on iso_on hemtrip_switch
+xswitch vdd vss vgnd switch_sns foot_on iso_on cal_on hemtrip_switch
 vswitch switch_sns sns 0
 
 * Calibration source into SNS through vcalsrc
