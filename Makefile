@@ -10,7 +10,7 @@ FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/hemtrip_ctrl/base
 LOGIC_NETLIST := $(BUILD)/gates/hemtrip_ctrl.spice
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all rtl venv pytest layout rules flow logic-netlist sensor test checks crossings mismatch datasheet-runs datasheet-plots clean
+.PHONY: all rtl venv pytest layout rules flow logic-netlist sensor test checks crossings mismatch datasheet-runs normal-current datasheet-plots clean
 
 all: rtl layout
 
@@ -98,6 +98,14 @@ datasheet-runs: rtl layout venv
 		--made-by "make datasheet-runs"
 	$(RECORD) $(BUILD)/datasheet/supply supply_sweep doc/records/supply_sweep.csv \
 		$(foreach code,$(SUPPLY_CODES),low_code$(code)_ua high_code$(code)_ua) --made-by "make datasheet-runs"
+
+# Whole sensor's current in normal mode at ff_hot, with the routed logic at
+# transistor level and CLK running, outside CI. The status is ignored because
+# the rows of tt are judged at ff_hot here; records.py fails on an unfinished run.
+normal-current: rtl layout venv logic-netlist
+	-signoff sim signoff/hemtrip.toml idd --corner ff_hot --out $(BUILD)/records/normal_current
+	$(RECORD) $(BUILD)/records/normal_current idd doc/records/normal_current.csv \
+		normal_ua sensor_normal_ua logic_normal_ua test_ua logic_ua --made-by "make normal-current"
 
 # Plots of the datasheet from doc/records
 datasheet-plots: venv

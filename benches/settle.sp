@@ -33,8 +33,10 @@ vblank blank_src 0 pwl(0 0 60u 0 {60u+rise} {vdd}
 vdomain_current domain_current 0 pwl(0 {low} {first} {low} {first+window} {low+slope*window}
 + {first+window+1u} {low} {second} {low} {second+window} {low+slope*window} {second+window+1u} {low})
 
-* Armed and blanked between the two measurements, a quiet window
+* Armed and blanked between the two measurements, and sensing in the second,
+* quiet windows with the logic's outputs held
 .param quiet_first_start={ceil((first + window)/1u) + 1} quiet_first_end={floor(second/1u) - 1}
++ quiet_second_start={ceil(second/1u) + 1} quiet_second_end={floor((second + window)/1u) - 1}
 
 .tran 0.1u {second+window+2u} 0 0.5u
 

@@ -10,6 +10,9 @@ vblank blank_src 0 pwl(0 0 30u 0 {30u+rise} {vdd} 35u {vdd} {35u+rise} 0
 + 55u 0 {55u+rise} {vdd} 60u {vdd} {60u+rise} 0)
 vdomain_current domain_current 0 pwl(0 48u 56u 48u 57u 186u)
 
+* Sensing from each BLANK fall is a quiet window, with the logic's outputs held
+.param quiet_first_start=36 quiet_first_end=54 quiet_second_start=61
+
 .control
 save v(vgnd) v(pass_fail)
 tran 0.1u 80u 0 0.5u

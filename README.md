@@ -119,7 +119,7 @@ Two commands do all set-up:
 | Command | What it does |
 |---|---|
 | `make sensor` | builds the logic and the core's layout and runs the whole sensor from a supply ramp through calibration and the function sequence at tt, printing its figures |
-| `make test` | builds everything (the logic's flow and its netlist on the kit's cells too), runs the project's pytest cases and the layout rule script, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on any failure, SIGNOFF FAIL or ERROR |
+| `make test` | builds everything (the logic's flow and its netlist on the kit's cells too), runs the project's pytest cases and the layout rule script, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, prints the processor time of all of it, and fails on any failure, SIGNOFF FAIL or ERROR, or on more than 90 processor minutes |
 
 Other targets are `make layout`, `make rules`, `make pytest`, `make flow` (the logic's OpenROAD flow with its figures) and `make logic` (the logic's testbench and reset test). Several run outside CI and keep their results in the project:
 
@@ -130,6 +130,7 @@ Other targets are `make layout`, `make rules`, `make pytest`, `make flow` (the l
 | `make code-sweep` | the whole sensor's threshold at every code 1 to 31 at tt, against the model | doc/records/code_sweep.csv |
 | `make model-mismatch` | the model's threshold error over 300 draws of its parameters | doc/records/model_mismatch.csv |
 | `make datasheet-runs` | decision time against code, domain current and domain capacitance, VGND and supply current against code | doc/records/ |
+| `make normal-current` | idd at ff_hot, the whole sensor's current in normal mode with the routed logic at transistor level | doc/records/normal_current.csv |
 | `make datasheet-plots` | the datasheet's plots from doc/records | doc/*.png |
 
 ## Layout of the project
@@ -143,7 +144,7 @@ Other targets are `make layout`, `make rules`, `make pytest`, `make flow` (the l
 | layout/ | the core's drawing script and the script of its picture |
 | benches/ | the ngspice testbenches, the whole-sensor fixture and stimulus they share, the reference sink, the scripts of the drift, model and logic testbenches, and the logic's SystemVerilog testbenches |
 | signoff/ | the configurations, the locked limits, the pending list, and the configurations of the runs outside CI (crossings/, records/) |
-| scripts/ | the script behind `make test`, the layout rule script, and the datasheet's record and plot scripts |
+| scripts/ | the scripts behind `make test` (every configuration, and the processor time of the whole), the layout rule script, and the datasheet's record and plot scripts |
 | tests/ | pytest cases of the project's own scripts, and planted faults in tests/faults/, each a patch applied to a copy |
 | doc/ | the datasheet and its plots, the design review, the design failures, corners and mismatch, and the records of the runs outside CI |
 
