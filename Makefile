@@ -9,6 +9,7 @@ CORNER ?= tt
 FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/hemtrip_ctrl/base
 LOGIC_NETLIST := $(BUILD)/gates/hemtrip_ctrl.spice
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+KIT_MODELS := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
 
 .PHONY: all rtl venv pytest layout rules flow logic-netlist sensor test crossings mismatch datasheet-runs datasheet-plots clean
 
@@ -16,9 +17,12 @@ all: rtl layout
 
 rtl: $(VVP)
 
-$(VVP): rtl/hemtrip_ctrl.sv
+# Kit's cell models as libraries, so that only the clock gate joins the design
+# and hemtrip_ctrl stays the one top module that d_cosim loads. Icarus says
+# sorry for the models' edge-sensitive ifnone paths, which carry timing only.
+$(VVP): rtl/hemtrip_ctrl.sv $(KIT_MODELS)
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $< $(addprefix -l ,$(KIT_MODELS)) 2> $@.log || { cat $@.log; exit 1; }
 
 # Python packages that the project imports
 venv: $(VENV)/installed

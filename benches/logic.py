@@ -62,14 +62,19 @@ def kit_cells():
     return files[0], files[1:]
 
 
-def testbench(folder):
-    run(["iverilog", "-g2012", "-o", "bench.vvp", *TESTBENCH, RTL], folder, "bench_build")
+def libraries(models):
+    """The kit's models as Icarus libraries, so that only the cells in use are elaborated."""
+    return [part for model in models for part in ("-l", model)]
+
+
+def testbench(folder, models):
+    run(["iverilog", "-g2012", "-o", "bench.vvp", *TESTBENCH, RTL, *libraries(models)], folder, "bench_build")
     log = run(["vvp", "-n", "bench.vvp"], folder, "bench")
     return figure(log, "failures"), figure(log, "checks")
 
 
 def reset_test(folder, liberty, models):
-    run(["iverilog", "-g2012", "-o", "reset_rtl.vvp", RESET_TESTBENCH, RTL], folder, "reset_rtl_build")
+    run(["iverilog", "-g2012", "-o", "reset_rtl.vvp", RESET_TESTBENCH, RTL, *libraries(models)], folder, "reset_rtl_build")
     rtl = figure(run(["vvp", "-n", "reset_rtl.vvp"], folder, "reset_rtl"), "unknown_outputs")
 
     script = folder / "synthesis.ys"
@@ -78,7 +83,9 @@ def reset_test(folder, liberty, models):
     netlist = folder / "hemtrip_ctrl_netlist.v"
     if "sg13g2_" not in netlist.read_text():
         raise RuntimeError("the netlist holds no cell of the kit")
-    run(["iverilog", "-g2012", "-o", "reset_gate.vvp", RESET_TESTBENCH, netlist, *models], folder, "reset_gate_build")
+    if not re.search(r"(?m)^\s*sg13g2_lgcp_1\s", netlist.read_text()):
+        raise RuntimeError("synthesis lost the clock gate")
+    run(["iverilog", "-g2012", "-o", "reset_gate.vvp", RESET_TESTBENCH, netlist, *libraries(models)], folder, "reset_gate_build")
     gate = figure(run(["vvp", "-n", "reset_gate.vvp"], folder, "reset_gate"), "unknown_outputs")
     return rtl, gate
 
@@ -88,7 +95,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     try:
         liberty, models = kit_cells()
-        failures, checks = testbench(folder)
+        failures, checks = testbench(folder, models)
         rtl, gate = reset_test(folder, liberty, models)
     except (RuntimeError, ValueError) as error:
         raise SystemExit(f"error: {error}") from None

@@ -16,10 +16,19 @@ set_clock_groups -asynchronous -group CLK -group BLANK
 set_input_delay $io_delay -clock CLK [get_ports {code[*] trim_load trim_i[*] cmp}]
 set_output_delay $io_delay -clock CLK [get_ports {iso_on cal_on bias_en dac_code[*] trim[*] cal_done}]
 
-# RST_N and TEST clear registers at any time, and each release reaches the
-# clocked state only through its own synchroniser
+# RST_N and TEST clear flops through gates at any time. Each such flop keeps
+# its reset value for a clock after release, except a synchroniser's first
+# stage, whose second stage covers it, so these releases are not timed. The
+# arming flops, cleared by the TEST synchroniser, keep their recovery and
+# removal checks, since OpenSTA does not time through the clear arcs.
 set_input_delay 0 -clock CLK [get_ports {rst_n test}]
 set_false_path -from [get_ports {rst_n test}] -to [all_registers -async_pins]
+
+# Raw TEST opens the clock gate at any time. A TEST edge at the latch's
+# closing edge may give a short gated pulse, which only the TEST
+# synchroniser's first stage takes, since every other flop's input equals its
+# output while the enable is false. Raw BLANK is in an asynchronous group.
+set_false_path -from [get_ports test] -to [get_pins clock_gate/GATE]
 
 # Footer gates, opened by sense_edge with the armed state and closed by
 # BLANK, TEST or RST_N through gates alone. They are bounded by a maximum delay

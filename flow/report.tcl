@@ -8,11 +8,18 @@ read_liberty -corner fast $::env(FAST_LIB)
 read_db $results/6_final.odb
 read_spef $results/6_final.spef
 set ::clock_tree_built 1
+set ::sta_recovery_removal_checks_enabled 1
 read_sdc $::env(HEMTRIP_SDC)
 
+# Recovery and removal fall in the group asynchronous of the setup and hold
+# reports, and the clock gate's enable checks in their own reports
+set enable [get_pins clock_gate/GATE]
 foreach corner {slow fast} {
     report_checks -path_delay max -scenes $corner -format slack_only -digits 4 > $reports/setup_$corner.rpt
     report_checks -path_delay min -scenes $corner -format slack_only -digits 4 > $reports/hold_$corner.rpt
+    report_checks -path_delay max -to $enable -scenes $corner -format slack_only -digits 4 > $reports/gating_setup_$corner.rpt
+    report_checks -path_delay min -to $enable -scenes $corner -format slack_only -digits 4 > $reports/gating_hold_$corner.rpt
+    report_checks -path_delay min_max -to $enable -scenes $corner -format full_clock_expanded -digits 4 > $reports/gating_paths_$corner.rpt
     report_check_types -max_slew -max_capacitance -max_fanout -violators -scenes $corner -digits 4 -no_line_splits > $reports/rules_$corner.rpt
     report_checks -path_delay min_max -scenes $corner -format full_clock_expanded -digits 4 > $reports/paths_$corner.rpt
 }

@@ -23,18 +23,31 @@ class ReportError(ValueError):
     pass
 
 
-def worst_slack(text, name):
-    """Worst slack over the path groups of report_checks -format slack_only."""
+def slack_table(text, name):
+    """{group: slack} of report_checks -format slack_only."""
     lines = [line.strip() for line in text.splitlines() if line.strip()]
     if len(lines) < 3 or lines[0].split() != ["Group", "Slack"] or not set(lines[1]) == {"-"}:
         raise ReportError(f"{name}: no slack table")
-    slacks = []
+    slacks = {}
     for line in lines[2:]:
         row = re.fullmatch(rf"(\S.*?)\s+({NUMBER})", line)
-        if not row:
+        if not row or row[1] in slacks:
             raise ReportError(f"{name}: unreadable line '{line}'")
-        slacks.append(float(row[2]))
-    return min(slacks)
+        slacks[row[1]] = float(row[2])
+    return slacks
+
+
+def worst_slack(text, name):
+    """Worst slack over the path groups of report_checks -format slack_only."""
+    return min(slack_table(text, name).values())
+
+
+def group_slack(text, name, group):
+    """Slack of one path group, which must be in the report."""
+    slacks = slack_table(text, name)
+    if group not in slacks:
+        raise ReportError(f"{name}: no group {group}")
+    return slacks[group]
 
 
 RULE_HEADINGS = ("max slew", "max capacitance", "max fanout")
@@ -113,10 +126,25 @@ def read(path):
     return path.read_text(errors="replace")
 
 
+# Recovery and removal checks of the clears form this path group of OpenSTA
+ASYNCHRONOUS = "asynchronous"
+
+
 def figures(reports, drc_report, report_log):
-    """The flow's figures, worst over both corners."""
-    setup = {corner: worst_slack(read(reports / f"setup_{corner}.rpt"), f"setup_{corner}.rpt") for corner in CORNERS}
-    hold = {corner: worst_slack(read(reports / f"hold_{corner}.rpt"), f"hold_{corner}.rpt") for corner in CORNERS}
+    """The flow's figures, worst over both corners. Setup and hold cover the
+    clock gate's enable checks and the recovery and removal checks too."""
+    def table(kind, corner, reader, *group):
+        report = f"{kind}_{corner}.rpt"
+        return reader(read(reports / report), report, *group)
+
+    checks = {
+        "gating_setup": {corner: table("gating_setup", corner, worst_slack) for corner in CORNERS},
+        "gating_hold": {corner: table("gating_hold", corner, worst_slack) for corner in CORNERS},
+        "recovery": {corner: table("setup", corner, group_slack, ASYNCHRONOUS) for corner in CORNERS},
+        "removal": {corner: table("hold", corner, group_slack, ASYNCHRONOUS) for corner in CORNERS},
+    }
+    setup = {corner: min(table("setup", corner, worst_slack), checks["gating_setup"][corner]) for corner in CORNERS}
+    hold = {corner: min(table("hold", corner, worst_slack), checks["gating_hold"][corner]) for corner in CORNERS}
     rules = sum(rule_violations(read(reports / f"rules_{corner}.rpt"), f"rules_{corner}.rpt") for corner in CORNERS)
     routing = routing_violations(read(drc_report), drc_report.name)
     antenna = antenna_violations(read(report_log), report_log.name)
@@ -134,6 +162,9 @@ def figures(reports, drc_report, report_log):
     found["unconstrained"] = found["unconstrained_endpoints"] + found["unconstrained_paths"]
     found |= {f"setup_slack_{corner}_ns": setup[corner] for corner in CORNERS}
     found |= {f"hold_slack_{corner}_ns": hold[corner] for corner in CORNERS}
+    for check, slacks in checks.items():
+        found[f"{check}_slack_ns"] = min(slacks.values())
+        found |= {f"{check}_slack_{corner}_ns": slacks[corner] for corner in CORNERS}
     return found
 
 

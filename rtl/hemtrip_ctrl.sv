@@ -4,9 +4,11 @@
 // calibration source feeds the sense diode, the threshold code is forced to 8
 // and a six-bit successive-approximation search sets the trim (or TRIM_I is
 // loaded while TRIM_LOAD is high). In test mode the logic arms once the bias has
-// settled and BLANK has been seen high, and only a BLANK falling edge that finds
-// it armed opens the footer. BLANK rising, TEST falling and RST_N falling close
-// the footer through gates alone, without waiting for a clock edge.
+// settled and BLANK has been seen high, only a BLANK falling edge that finds it
+// armed opens the footer, and BLANK rising, TEST falling and RST_N falling close
+// it through gates alone. The kit's clock gate stops every flop's clock wherever
+// no flop can change, as in normal mode, armed and sensing, and TEST, RST_N,
+// TRIM_LOAD and BLANK reopen it at once.
 `timescale 1ns / 1ps
 
 module hemtrip_ctrl (
@@ -34,9 +36,14 @@ module hemtrip_ctrl (
     localparam int BIAS_CYCLES = 16;
     localparam logic [4:0] CAL_CODE = 5'd8;
 
+    // Clock gate. Its enable is true whenever a clock edge could change a
+    // flop, so the gated logic steps exactly as with a free-running clock.
+    logic gated_clock, clock_enable;
+    sg13g2_lgcp_1 clock_gate (.CLK(clk), .GATE(clock_enable), .GCLK(gated_clock));
+
     // Reset synchroniser
     logic [1:0] reset_sync;
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge gated_clock or negedge rst_n)
         if (!rst_n) reset_sync <= '0;
         else reset_sync <= {reset_sync[0], 1'b1};
     wire reset_done = reset_sync[1];
@@ -45,7 +52,7 @@ module hemtrip_ctrl (
     // pulse between clock edges still disarms
     wire test_clear_n = test & rst_n;
     logic [1:0] test_sync;
-    always_ff @(posedge clk or negedge test_clear_n)
+    always_ff @(posedge gated_clock or negedge test_clear_n)
         if (!test_clear_n) test_sync <= '0;
         else test_sync <= {test_sync[0], 1'b1};
     wire test_mode = test_sync[1];
@@ -56,7 +63,7 @@ module hemtrip_ctrl (
 
     // BLANK, TRIM_LOAD and comparator synchronisers
     logic [1:0] blank_sync, load_sync, cmp_sync;
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge gated_clock or negedge rst_n)
         if (!rst_n) begin
             blank_sync <= '0;
             load_sync  <= '0;
@@ -71,7 +78,7 @@ module hemtrip_ctrl (
     logic [5:0] cycle;
     logic [2:0] bit_index;
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge gated_clock or negedge rst_n)
         if (!rst_n) begin
             cal_state <= IDLE;
             cycle     <= '0;
@@ -118,7 +125,7 @@ module hemtrip_ctrl (
     // Arming, held at reset whenever TEST is low
     logic [3:0] bias_count;
     logic       bias_ready, blank_seen;
-    always_ff @(posedge clk or negedge test_mode)
+    always_ff @(posedge gated_clock or negedge test_mode)
         if (!test_mode) begin
             bias_count <= '0;
             bias_ready <= 1'b0;
@@ -130,6 +137,17 @@ module hemtrip_ctrl (
             end else if (blank_sync[1]) blank_seen <= 1'b1;
         end
     wire armed = blank_seen;
+
+    // Raw TEST, TRIM_LOAD and BLANK open the gate within the clock's low
+    // phase, and RST_N does so by clearing the reset synchroniser. An input
+    // that moves at the rising edge may give a short gated pulse, which only
+    // the first stage of its synchroniser takes, since every other flop's
+    // input equals its output whenever the enable is false.
+    assign clock_enable = !reset_done | calibrating
+                        | (test & !test_mode)
+                        | (test_mode & (!bias_ready | (blank_sync[1] & !blank_seen)))
+                        | (blank ^ blank_sync[0]) | (blank_sync[0] ^ blank_sync[1])
+                        | (trim_load ^ load_sync[0]) | (load_sync[0] ^ load_sync[1]);
 
     // Sensing starts only at a BLANK falling edge that finds the logic armed.
     // A fall that races the arming edge may or may not start it, and SENSING

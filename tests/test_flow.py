@@ -12,6 +12,8 @@ spec.loader.exec_module(flow)
 
 SETUP = (CASES / "flow_setup_slow.rpt").read_text()
 HOLD = (CASES / "flow_hold_fast.rpt").read_text()
+GATING_SETUP = (CASES / "flow_gating_setup_slow.rpt").read_text()
+GATING_HOLD = (CASES / "flow_gating_hold_fast.rpt").read_text()
 RULES = (CASES / "flow_rules_violated.rpt").read_text()
 ROUTING = (CASES / "flow_route_drc.rpt").read_text()
 
@@ -34,6 +36,19 @@ def test_worst_slack_keeps_sign():
 def test_worst_slack_refuses_garbled_report(text):
     with pytest.raises(flow.ReportError):
         flow.worst_slack(text, "setup")
+
+
+def test_group_slack_known_answers():
+    assert flow.group_slack(SETUP, "setup", "asynchronous") == pytest.approx(999.2347, abs=1e-6)
+    assert flow.group_slack(HOLD, "hold", "asynchronous") == pytest.approx(0.2489, abs=1e-6)
+    assert flow.worst_slack(GATING_SETUP, "gating_setup") == pytest.approx(799.0744, abs=1e-6)
+    assert flow.worst_slack(GATING_HOLD, "gating_hold") == pytest.approx(0.4447, abs=1e-6)
+
+
+@pytest.mark.parametrize("text", [HOLD.replace("asynchronous", "CLK_async"), HOLD + "asynchronous 0.5\n", ""])
+def test_group_slack_refuses_missing_or_repeated_group(text):
+    with pytest.raises(flow.ReportError):
+        flow.group_slack(text, "hold", "asynchronous")
 
 
 def test_rule_violations_counts_every_section():
@@ -78,11 +93,16 @@ def test_unconstrained_paths():
         flow.unconstrained_paths("Error: no design\n", "paths")
 
 
-def reports(folder, setup, hold):
+def reports(folder, setup, hold, recovery=None, removal=None, gating_setup=None, gating_hold=None):
+    """Reports of both corners; recovery, removal and the gate's checks default to 10 ns."""
     folder.mkdir()
+    recovery, removal = recovery or {"slow": 10, "fast": 10}, removal or {"slow": 10, "fast": 10}
+    gating_setup, gating_hold = gating_setup or {"slow": 10, "fast": 10}, gating_hold or {"slow": 10, "fast": 10}
     for corner in flow.CORNERS:
-        (folder / f"setup_{corner}.rpt").write_text(table(("CLK", setup[corner])))
-        (folder / f"hold_{corner}.rpt").write_text(table(("CLK", hold[corner])))
+        (folder / f"setup_{corner}.rpt").write_text(table(("asynchronous", recovery[corner]), ("CLK", setup[corner])))
+        (folder / f"hold_{corner}.rpt").write_text(table(("asynchronous", removal[corner]), ("CLK", hold[corner])))
+        (folder / f"gating_setup_{corner}.rpt").write_text(table(("CLK", gating_setup[corner])))
+        (folder / f"gating_hold_{corner}.rpt").write_text(table(("CLK", gating_hold[corner])))
         (folder / f"rules_{corner}.rpt").write_text("")
     (folder / "rules_fast.rpt").write_text(RULES)
     (folder / "unconstrained.rpt").write_text("")
@@ -105,7 +125,32 @@ def test_figures_take_worst_corner_in_either_order(tmp_path, setup, hold):
     assert found["unconstrained"] == 2
 
 
-@pytest.mark.parametrize("missing", ["hold_slow.rpt", "rules_fast.rpt", "drc.rpt", "report.log", "cells.rpt", "unconstrained_paths.rpt"])
+@pytest.mark.parametrize("slow, fast", [(0.3, 0.6), (0.6, 0.3)])
+def test_figures_take_worst_gating_recovery_and_removal_in_either_order(tmp_path, slow, fast):
+    pair = {"slow": slow, "fast": fast}
+    folder = reports(tmp_path / "sta", {"slow": 5, "fast": 5}, {"slow": 5, "fast": 5},
+                     recovery={"slow": slow + 1, "fast": fast + 1}, removal=pair, gating_setup=pair,
+                     gating_hold={"slow": slow + 2, "fast": fast + 2})
+    found = flow.figures(folder, folder / "drc.rpt", folder / "report.log")
+    assert found["recovery_slack_ns"] == pytest.approx(1.3)
+    assert found["removal_slack_ns"] == pytest.approx(0.3)
+    assert found["gating_setup_slack_ns"] == pytest.approx(0.3)
+    assert found["gating_hold_slack_ns"] == pytest.approx(2.3)
+    assert found["gating_setup_slack_slow_ns"] == pytest.approx(slow)
+    assert found["removal_slack_fast_ns"] == pytest.approx(fast)
+    # Setup and hold cover the gate's checks and the clears' checks
+    assert found["setup_slack_ns"] == pytest.approx(0.3)
+    assert found["hold_slack_ns"] == pytest.approx(0.3)
+
+
+def test_figures_fail_without_recovery_group(tmp_path):
+    folder = reports(tmp_path / "sta", {"slow": 1.0, "fast": 1.0}, {"slow": 1.0, "fast": 1.0})
+    (folder / "setup_fast.rpt").write_text(table(("CLK", 1.0)))
+    with pytest.raises(flow.ReportError, match="setup_fast.rpt: no group asynchronous"):
+        flow.figures(folder, folder / "drc.rpt", folder / "report.log")
+
+
+@pytest.mark.parametrize("missing", ["gating_setup_slow.rpt", "gating_hold_fast.rpt", "hold_slow.rpt", "rules_fast.rpt", "drc.rpt", "report.log", "cells.rpt", "unconstrained_paths.rpt"])
 def test_figures_fail_on_missing_report(tmp_path, missing):
     folder = reports(tmp_path / "sta", {"slow": 1.0, "fast": 1.0}, {"slow": 1.0, "fast": 1.0})
     (folder / missing).unlink()

@@ -38,7 +38,7 @@ def test_figure_repeated_fails():
 
 def test_main_adds_both_reset_counts(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(logic, "kit_cells", lambda: ("typ.lib", []))
-    monkeypatch.setattr(logic, "testbench", lambda folder: (3, 25534))
+    monkeypatch.setattr(logic, "testbench", lambda folder, models: (3, 25534))
     monkeypatch.setattr(logic, "reset_test", lambda folder, liberty, models: (2, 5))
     monkeypatch.setattr("sys.argv", ["logic.py", str(tmp_path)])
     logic.main()

@@ -17,6 +17,9 @@ module hemtrip_ctrl_tb;
     localparam int BIAS_CYCLES = 16;
     localparam int ARMING_CYCLES = SYNC_STAGES + BIAS_CYCLES + 4;
 
+    // Rising edges from reset release to CAL_DONE, search and settling fixed
+    localparam int DONE_EDGES = 55;
+
     // Rising edges after release at which each calibration state is entered
     localparam int STATE_COUNT = 8;
 
@@ -31,7 +34,8 @@ module hemtrip_ctrl_tb;
 
     // Check groups
     localparam int MONITOR = 0, SEARCH = 1, LOAD = 2, RESET = 3, BLANK_EDGES = 4;
-    localparam int TEST_GLITCH = 5, TEST_STATES = 6, PASS_FAIL = 7, GROUPS = 8;
+    localparam int TEST_GLITCH = 5, TEST_STATES = 6, PASS_FAIL = 7, CLOCK_GATE = 8, FREE_RUNNING = 9;
+    localparam int GROUPS = 10;
 
     function automatic string group_name(int index);
         case (index)
@@ -42,7 +46,9 @@ module hemtrip_ctrl_tb;
             BLANK_EDGES: return "blank_edges";
             TEST_GLITCH: return "test_glitch";
             TEST_STATES: return "test_states";
-            default: return "pass_fail";
+            PASS_FAIL: return "pass_fail";
+            CLOCK_GATE: return "clock_gate";
+            default: return "free_running";
         endcase
     endfunction
 
@@ -72,6 +78,21 @@ module hemtrip_ctrl_tb;
         .foot_on(foot_on), .iso_on(iso_on), .cal_on(cal_on), .bias_en(bias_en),
         .dac_code(dac_code), .trim(trim), .cal_done(cal_done), .sensing(sensing)
     );
+
+    // Free-running copy: its gate held open, it steps as the logic did before
+    // the gate, and the logic must match it at every clock edge
+    wire ref_foot_on, ref_iso_on, ref_cal_on, ref_bias_en, ref_cal_done, ref_sensing;
+    wire [4:0] ref_dac_code;
+    wire [5:0] ref_trim;
+
+    hemtrip_ctrl reference (
+        .clk(clk), .rst_n(rst_n), .test(test), .blank(blank), .code(code),
+        .trim_load(trim_load), .trim_i(trim_i), .cmp(cmp),
+        .foot_on(ref_foot_on), .iso_on(ref_iso_on), .cal_on(ref_cal_on), .bias_en(ref_bias_en),
+        .dac_code(ref_dac_code), .trim(ref_trim), .cal_done(ref_cal_done), .sensing(ref_sensing)
+    );
+
+    initial force reference.clock_enable = 1'b1;
 
     hemtrip_analog_model #(.IREF(IREF)) analog (
         .foot_on(foot_on), .iso_on(iso_on), .cal_on(cal_on), .bias_en(bias_en),
@@ -173,6 +194,74 @@ module hemtrip_ctrl_tb;
         end
     end
 
+    // Gated clock against CLK and against the free-running copy
+    int gated_edges = 0, short_pulses = 0;
+    int compared [GROUPS];
+    int state_mismatches [GROUPS];
+    int output_mismatches [GROUPS];
+    realtime gated_rose = 0.0;
+
+    always @(posedge dut.gated_clock) begin
+        gated_edges++;
+        gated_rose = $realtime;
+    end
+
+    always @(negedge dut.gated_clock)
+        if (monitoring && ($realtime - gated_rose != PERIOD / 2 || clk !== 1'b0)) short_pulses++;
+
+    function automatic logic [33:0] state_of(bit of_reference);
+        if (of_reference)
+            return {reference.reset_sync, reference.test_sync, reference.blank_sync, reference.load_sync,
+                    reference.cmp_sync, reference.cal_state, reference.cycle, reference.bit_index, reference.trim,
+                    reference.bias_count, reference.bias_ready, reference.blank_seen, reference.sense_edge};
+        return {dut.reset_sync, dut.test_sync, dut.blank_sync, dut.load_sync, dut.cmp_sync, dut.cal_state,
+                dut.cycle, dut.bit_index, dut.trim, dut.bias_count, dut.bias_ready, dut.blank_seen, dut.sense_edge};
+    endfunction
+
+    always @(negedge clk) begin
+        #0.002;
+        if (monitoring) begin
+            compared[group]++;
+            if (state_of(1'b0) !== state_of(1'b1)) begin
+                state_mismatches[group]++;
+                if (state_mismatches[group] <= 3)
+                    $display("differs from the free-running copy at %0.3f us: %b against %b", $realtime / 1000.0,
+                             state_of(1'b0), state_of(1'b1));
+            end
+        end
+    end
+
+    always @({foot_on, iso_on, cal_on, bias_en, dac_code, trim, cal_done, sensing},
+             {ref_foot_on, ref_iso_on, ref_cal_on, ref_bias_en, ref_dac_code, ref_trim, ref_cal_done, ref_sensing}) begin
+        #0.001;
+        if (monitoring && {foot_on, iso_on, cal_on, bias_en, dac_code, trim, cal_done, sensing}
+                          !== {ref_foot_on, ref_iso_on, ref_cal_on, ref_bias_en, ref_dac_code, ref_trim, ref_cal_done, ref_sensing})
+            output_mismatches[group]++;
+    end
+
+    // Inputs moved at a clock edge itself, which off_edge keeps at none
+    realtime last_clk_edge = -1.0;
+    int edge_moves = 0;
+    always @(posedge clk) last_clk_edge = $realtime;
+    always @(test, rst_n, blank, trim_load)
+        if (monitoring && $realtime == last_clk_edge) edge_moves++;
+
+    // Time of the next gated edge within two periods, -1 if none
+    task automatic next_gated_edge(output realtime at);
+        int start = gated_edges;
+        realtime limit = $realtime + 2 * PERIOD;
+        while (gated_edges == start && $realtime < limit) #1;
+        at = gated_edges == start ? -1.0 : gated_rose;
+    endtask
+
+    // Gated clock edges over whole periods, from any phase
+    task automatic expect_clock(bit running, int periods, string what);
+        int start = gated_edges;
+        #(periods * PERIOD);
+        check(gated_edges - start == (running ? periods : 0),
+              $sformatf("%s: %0d gated clock edges in %0d periods", what, gated_edges - start, periods));
+    endtask
+
     // Stimulus helpers
     task automatic after_edge(realtime phase);
         @(posedge clk);
@@ -181,6 +270,13 @@ module hemtrip_ctrl_tb;
 
     task automatic settle();
         #0.001;
+    endtask
+
+    // A quarter period past the edge. An input that moves at the clock edge
+    // itself may be taken at that edge or the next, differently by the gated
+    // logic and its free-running copy, so the bench moves none there.
+    task automatic off_edge();
+        #(PERIOD / 4);
     endtask
 
     task automatic expect_steady(logic expected, int periods, string what);
@@ -226,6 +322,11 @@ module hemtrip_ctrl_tb;
         check(cal_done === 1'b1 && edges_since_release <= CAL_LIMIT,
               $sformatf("%s: CAL_DONE after %0d cycles", what, edges_since_release));
         if (edges_since_release > done_cycles_max) done_cycles_max = edges_since_release;
+    endtask
+
+    task automatic expect_done_edges(string what);
+        check(edges_since_release == DONE_EDGES,
+              $sformatf("%s: CAL_DONE after %0d cycles, %0d before the gate", what, edges_since_release, DONE_EDGES));
     endtask
 
     task automatic expect_trim(string what);
@@ -275,6 +376,7 @@ module hemtrip_ctrl_tb;
 
     task automatic enter_armed(bit falling);
         realtime first_edge;
+        off_edge();
         blank = 1'b1;
         raise_test(first_edge);
         repeat (ARMING_CYCLES) @(posedge clk);
@@ -324,6 +426,7 @@ module hemtrip_ctrl_tb;
             bit held = 1'b1;
             int hold = 8 + pick(20);
             string what = $sformatf("TRIM_I %0d", values[k]);
+            off_edge();
             trim_load = 1'b1;
             trim_i = 6'(values[k]);
             test = k == 3;
@@ -359,6 +462,7 @@ module hemtrip_ctrl_tb;
             bit followed = 1'b1, monotonic = 1'b1;
             at = k == 0 ? 9.5 : k == 1 ? 40.5 : 57.5;
             set_case(at);
+            off_edge();
             trim_load = 1'b1;
             trim_i = 6'd0;
             assert_reset();
@@ -437,6 +541,7 @@ module hemtrip_ctrl_tb;
         for (int state = 0; state < 3; state++) begin
             string what = state == 0 ? "RST_N while waiting" : state == 1 ? "RST_N while armed" : "RST_N while sensing";
             realtime first_edge;
+            off_edge();
             blank = state != 0;
             raise_test(first_edge);
             repeat (state == 0 ? 5 : ARMING_CYCLES) @(posedge clk);
@@ -612,6 +717,7 @@ module hemtrip_ctrl_tb;
             for (int i = 0; i < STATE_COUNT; i++) begin
                 string what = $sformatf("TEST %s in %s", rising ? "rising" : "falling", state_name(i));
                 bit closed = 1'b1;
+                off_edge();
                 test = !rising;
                 assert_reset();
                 repeat (2) @(posedge clk);
@@ -647,6 +753,7 @@ module hemtrip_ctrl_tb;
 
         // Trim load with TEST falling
         begin
+            off_edge();
             test = 1'b1;
             trim_load = 1'b1;
             trim_i = 6'd44;
@@ -684,6 +791,7 @@ module hemtrip_ctrl_tb;
         for (int state = 0; state < 3; state++) begin
             string what = state == 0 ? "TEST falling while waiting" : state == 1 ? "TEST falling while armed" : "TEST falling while sensing";
             realtime first_edge;
+            off_edge();
             blank = state != 0;
             raise_test(first_edge);
             repeat (state == 0 ? 6 : ARMING_CYCLES) @(posedge clk);
@@ -744,6 +852,212 @@ module hemtrip_ctrl_tb;
         end
     endtask
 
+
+    // Clock gate: where the gated clock runs and stops, and what reopens it
+    task automatic clock_gate_cases();
+        group = CLOCK_GATE;
+        set_case(25.5);
+
+        // Running through calibration, stopped in normal mode after it
+        assert_reset();
+        repeat (2) @(posedge clk);
+        release_reset();
+        expect_clock(1'b1, 20, "search");
+        run_calibration("gate in search");
+        expect_done_edges("gate in search");
+        expect_trim("gate in search");
+        expect_clock(1'b0, 10, "normal mode after calibration");
+
+        // TEST rising in normal mode, swept over a period; BLANK high first
+        for (int k = 0; k < 20; k++) begin
+            realtime first_edge, arming_edge, phase, reopened;
+            int start;
+            string what;
+            phase = 25.0 + 50.0 * k;
+            what = $sformatf("TEST rising %0.0f ns after the edge, gate closed", phase);
+            after_edge(random_phase());
+            start = gated_edges;
+            blank = 1'b1;
+            repeat (4) @(posedge clk);
+            check(gated_edges - start == SYNC_STAGES, {what, ": BLANK rising did not give its synchroniser two edges"});
+            expect_clock(1'b0, 3, {what, ": normal mode with BLANK high"});
+            @(posedge clk);
+            first_edge = $realtime + PERIOD;
+            #(phase);
+            test = 1'b1;
+            start = gated_edges;
+            next_gated_edge(reopened);
+            check(reopened == first_edge, {what, ": first gated edge is not the next clock edge"});
+            settle();
+            check(iso_on === 1'b0, {what, ": isolating switch on before synchronisation"});
+            @(posedge clk);
+            settle();
+            check(iso_on === 1'b1 && bias_en === 1'b1, {what, ": test mode not entered at the second edge"});
+            arming_edge = first_edge + (SYNC_STAGES + BIAS_CYCLES) * PERIOD;
+            #(arming_edge + (k % 2 ? 25.0 : -25.0) - $realtime);
+            check(gated_edges - start == (k % 2 ? 1 : 0) + SYNC_STAGES + BIAS_CYCLES,
+                  $sformatf("%s: %0d gated edges to the arming edge", what, gated_edges - start));
+            blank = 1'b0;
+            settle();
+            check(sensing === (k % 2 ? 1'b1 : 1'b0),
+                  $sformatf("%s: BLANK fall 25 ns %s the arming edge", what, k % 2 ? "after" : "before"));
+            if (k % 2) begin
+                repeat (SYNC_STAGES) @(posedge clk);
+                #(random_phase());
+                expect_clock(1'b0, 4, {what, ": sensing"});
+            end
+            leave_test();
+        end
+
+        // Stopped while waiting for BLANK high, armed and sensing
+        begin
+            realtime first_edge;
+            raise_test(first_edge);
+            repeat (SYNC_STAGES + BIAS_CYCLES + 1) @(posedge clk);
+            #(random_phase());
+            expect_clock(1'b0, 5, "bias settled, waiting for BLANK high");
+            after_edge(random_phase());
+            blank = 1'b1;
+            repeat (SYNC_STAGES + 2) @(posedge clk);
+            #(random_phase());
+            expect_clock(1'b0, 5, "armed");
+            blank = 1'b0;
+            settle();
+            check(sensing === 1'b1, "sensing did not start from the gated armed state");
+            repeat (SYNC_STAGES) @(posedge clk);
+            #(random_phase());
+            expect_clock(1'b0, 5, "sensing");
+            leave_test();
+        end
+
+        // TEST low for less than a period while armed or sensing, gate closed
+        for (int k = 1; k < 20; k++)
+            for (int blanked = 0; blanked < 2; blanked++) begin
+                string what = $sformatf("%0d ns TEST low while %s, gate closed", 50 * k, blanked ? "armed" : "sensing");
+                realtime first_edge, arming_edge, reopened;
+                int start;
+                enter_armed(!blanked);
+                repeat (SYNC_STAGES) @(posedge clk);
+                #(random_phase());
+                expect_clock(1'b0, 3, what);
+                @(posedge clk);
+                #(20.0 + pick(400));
+                test = 1'b0;
+                settle();
+                check(sensing === 1'b0 && foot_on === 1'b1 && iso_on === 1'b0, {what, ": footer not closed at once"});
+                #(50.0 * k - 0.001);
+                test = 1'b1;
+                first_edge = last_clk_edge + PERIOD;
+                start = gated_edges;
+                next_gated_edge(reopened);
+                check(reopened == first_edge, {what, ": gated clock not reopened at the next edge"});
+                @(posedge clk);
+                settle();
+                check(iso_on === 1'b1, {what, ": test mode not entered again at the second edge"});
+                arming_edge = first_edge + (SYNC_STAGES + BIAS_CYCLES) * PERIOD;
+                if (blanked) begin
+                    #(arming_edge + (k % 2 ? 25.0 : -25.0) - $realtime);
+                    blank = 1'b0;
+                    settle();
+                    check(sensing === (k % 2 ? 1'b1 : 1'b0),
+                          $sformatf("%s: BLANK fall 25 ns %s the new arming edge", what, k % 2 ? "after" : "before"));
+                end else begin
+                    #(arming_edge + 25.0 - $realtime);
+                    // BLANK is low, so the gate closes once the bias has settled
+                    check(gated_edges - start == SYNC_STAGES + BIAS_CYCLES,
+                          $sformatf("%s: %0d gated edges to the new arming edge", what, gated_edges - start));
+                    expect_clock(1'b0, 3, {what, ": waiting for BLANK high after re-arming"});
+                    expect_steady(1'b0, 2, {what, ": footer reopened without a new BLANK high and fall"});
+                    blank_pulse_starts(what);
+                end
+                leave_test();
+            end
+
+        // RST_N while the gate is closed, shorter and longer than a period
+        for (int state = 0; state < 3; state++)
+            for (int short_pulse = 0; short_pulse < 2; short_pulse++) begin
+                string what = $sformatf("%s RST_N %s, gate closed", short_pulse ? "short" : "long",
+                                        state == 0 ? "in normal mode" : state == 1 ? "while armed" : "while sensing");
+                realtime first_edge, reopened;
+                if (state) enter_armed(state == 2);
+                repeat (SYNC_STAGES) @(posedge clk);
+                #(random_phase());
+                expect_clock(1'b0, 3, what);
+                @(posedge clk);
+                #(20.0 + pick(400));
+                rst_n = 1'b0;
+                expect_reset_outputs(what);
+                if (short_pulse) #(50.0 + pick(400));
+                else begin
+                    repeat (1 + pick(3)) @(posedge clk);
+                    #(random_phase());
+                end
+                rst_n = 1'b1;
+                edges_since_release = 0;
+                first_edge = last_clk_edge + PERIOD;
+                next_gated_edge(reopened);
+                check(reopened == first_edge, {what, ": gated clock not running at the first edge after release"});
+                run_calibration(what);
+                expect_done_edges(what);
+                expect_trim(what);
+                if (state) begin
+                    blank = 1'b0;
+                    expect_steady(1'b0, ARMING_CYCLES, {what, ": footer opened after the reset without a BLANK edge"});
+                    blank_pulse_starts(what);
+                    leave_test();
+                end
+                #(random_phase());
+                expect_clock(1'b0, 3, {what, ": gate not closed again"});
+            end
+
+        // TRIM_LOAD while the gate is closed: its synchroniser takes two edges
+        for (int state = 0; state < 3; state++) begin
+            string what = $sformatf("TRIM_LOAD %s, gate closed",
+                                    state == 0 ? "in normal mode" : state == 1 ? "while armed" : "while sensing");
+            logic [5:0] kept;
+            int start;
+            if (state) enter_armed(state == 2);
+            repeat (SYNC_STAGES) @(posedge clk);
+            #(random_phase());
+            expect_clock(1'b0, 3, what);
+            kept = trim;
+            trim_i = ~trim;
+            for (int level = 1; level >= 0; level--) begin
+                after_edge(random_phase());
+                trim_load = level;
+                start = gated_edges;
+                repeat (4) @(posedge clk);
+                settle();
+                check(gated_edges - start == SYNC_STAGES && dut.load_sync === {2{level[0]}},
+                      $sformatf("%s: %0d gated edges after TRIM_LOAD %s, synchroniser %b", what, gated_edges - start,
+                                level ? "rose" : "fell", dut.load_sync));
+                check(trim === kept && cal_done === 1'b1 && sensing === (state == 2),
+                      {what, ": trim, CAL_DONE or SENSING moved"});
+                expect_clock(1'b0, 3, {what, ": gate not closed again"});
+            end
+            if (state) leave_test();
+        end
+
+        // TRIM_LOAD raised while the gate is closed, then RST_N: the stored trim is loaded
+        begin
+            #(random_phase());
+            trim_i = 6'd19;
+            trim_load = 1'b1;
+            repeat (SYNC_STAGES + 2) @(posedge clk);
+            assert_reset();
+            repeat (2) @(posedge clk);
+            release_reset();
+            repeat (SYNC_STAGES + 8) @(posedge clk);
+            #(random_phase());
+            trim_load = 1'b0;
+            repeat (SYNC_STAGES + 1) @(posedge clk);
+            settle();
+            check(cal_done === 1'b1 && trim === 6'd19, "TRIM_LOAD raised in normal mode: stored trim not loaded after RST_N");
+            #(random_phase());
+            expect_clock(1'b0, 3, "after the trim load");
+        end
+    endtask
+
     int total_checks, total_failures;
 
     initial begin
@@ -758,6 +1072,19 @@ module hemtrip_ctrl_tb;
         glitch_cases();
         test_state_cases();
         pass_fail_cases();
+        clock_gate_cases();
+
+        // One check a group against the free-running copy, and one for pulses
+        for (int g = 0; g < CLOCK_GATE; g++) begin
+            record(FREE_RUNNING, state_mismatches[g] == 0 && output_mismatches[g] == 0,
+                   $sformatf("%s: state differs from the free-running copy at %0d of %0d edges, outputs %0d times",
+                             group_name(g), state_mismatches[g], compared[g], output_mismatches[g]));
+        end
+        record(FREE_RUNNING, state_mismatches[CLOCK_GATE] == 0 && output_mismatches[CLOCK_GATE] == 0,
+               $sformatf("clock_gate: state differs from the free-running copy at %0d of %0d edges, outputs %0d times",
+                         state_mismatches[CLOCK_GATE], compared[CLOCK_GATE], output_mismatches[CLOCK_GATE]));
+        record(FREE_RUNNING, short_pulses == 0, $sformatf("%0d gated clock pulses unlike CLK's", short_pulses));
+        record(FREE_RUNNING, edge_moves == 0, $sformatf("TEST, RST_N, BLANK or TRIM_LOAD moved at a clock edge %0d times", edge_moves));
 
         total_checks = 0;
         total_failures = 0;

@@ -61,7 +61,7 @@ Rows that are not met, block budgets that are missed, and the CI run time are li
 
 model/hemtrip_model.py computes the threshold at each code after calibration from the blocks' measured parameters: the sense mirror's ratio at each code's copy current, the DAC's trim steps and code-bit weights, the calibration source against 64 x IREF, the comparator's offset and hysteresis referred to the domain, and the leakage that calibration does not see. It runs the six-bit search as the logic does. The model testbench (benches/model.py) measures those parameters with block decks at each corner, runs one whole-sensor trip at code 8 through the logic, and prints the model's agreement, its worst error over codes 4 to 31 and the comparator's noise. The model reads 0.50 to 0.55 % below the transistors at every corner, most of which is the transistor trip's lag on its ramp.
 
-The logic testbench (benches/logic/) runs rtl/hemtrip_ctrl.sv in Icarus around a behavioural comparator built from the model's equations. It lands the search on every ideal code from 1 to 62 and at both rails, loads trims, asserts RST_N in every state, moves BLANK edges across a whole clock period in 50 ns steps, and pulses TEST low for less than a clock, with 25537 checks. The reset test drives 512 instances of the RTL and of a Yosys netlist on the kit's cells through the input combinations and counts unknown outputs. flow/run.py takes the logic through the kit's stock OpenROAD flow at the slow and fast Liberty corners, and flow/logic_netlist.py writes the routed netlist with its extracted net capacitance as SPICE for idd.
+The logic testbench (benches/logic/) runs rtl/hemtrip_ctrl.sv in Icarus around a behavioural comparator built from the model's equations. It lands the search on every ideal code from 1 to 62 and at both rails, loads trims, asserts RST_N in every state, moves BLANK edges across a whole clock period in 50 ns steps, and pulses TEST low for less than a clock. Cases of the clock gate count the gated clock's edges in every state, and raise TEST, RST_N and TRIM_LOAD while it is stopped, and a copy of the logic with its gate held open must match the logic's flops and outputs at every clock edge, with 28094 checks in all. The reset test drives 512 instances of the RTL and of a Yosys netlist on the kit's cells through the input combinations and counts unknown outputs. flow/run.py takes the logic through the kit's stock OpenROAD flow at the slow and fast Liberty corners, and flow/logic_netlist.py writes the routed netlist with its extracted net capacitance as SPICE for idd.
 
 ## Trim and bias
 
