@@ -18,6 +18,12 @@ viso iso_on 0 0
 vcalon cal_on 0 0
 ven en 0 0
 vcode3 code3 0 0
+* Breakpoints at the end of each bit's wait, where the search stops and
+* alters a trim source. The step after a breakpoint is short and of first
+* order, which takes the source's jump; without it the search stopped with
+* 'timestep too small' at some samples.
+vbit_edges bit_edges 0 pulse(0 1 7.999u 1n 1n 3.998u 8u)
+rbit_edges bit_edges 0 1k
 vtrim5 trim5 0 0
 vtrim4 trim4 0 0
 vtrim3 trim3 0 0
