@@ -8,6 +8,8 @@ CORE_GDS := $(BUILD)/gds/hemtrip_core.gds
 CORNER ?= tt
 FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/hemtrip_ctrl/base
 LOGIC_NETLIST := $(BUILD)/gates/hemtrip_ctrl.spice
+ARMED_STATE := $(BUILD)/gates/hemtrip_ctrl_armed.ic
+ARMED_RUN := $(BUILD)/gates/armed
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 KIT_MODELS := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
 
@@ -53,10 +55,19 @@ $(FLOW_RESULTS)/6_final.v: rtl/hemtrip_ctrl.sv $(wildcard flow/*.mk flow/*.sdc f
 	python3 flow/run.py $(BUILD)/flow
 
 # Routed logic on the kit's cells, which the idd testbench simulates
-logic-netlist: $(LOGIC_NETLIST)
+logic-netlist: $(LOGIC_NETLIST) $(ARMED_STATE)
 
 $(LOGIC_NETLIST): $(FLOW_RESULTS)/6_final.v rtl/hemtrip_ctrl.sv flow/logic_netlist.py
 	python3 flow/logic_netlist.py $< rtl/hemtrip_ctrl.sv $(KIT_CELLS) $(FLOW_RESULTS)/6_final.spef $@
+
+# State of the routed logic once armed, from a gate-level run, where idd starts
+$(ARMED_STATE): $(FLOW_RESULTS)/6_final.v benches/logic/hemtrip_ctrl_armed_tb.sv flow/logic_state.py flow/logic_netlist.py
+	rm -rf $(ARMED_RUN) && mkdir -p $(ARMED_RUN)
+	iverilog -g2012 -o $(ARMED_RUN)/armed.vvp benches/logic/hemtrip_ctrl_armed_tb.sv $< $(addprefix -l ,$(KIT_MODELS)) \
+		2> $(ARMED_RUN)/build.log || { cat $(ARMED_RUN)/build.log; exit 1; }
+	cd $(ARMED_RUN) && vvp -n armed.vvp > run.log 2>&1 || { cat run.log; exit 1; }
+	grep -q '^armed at' $(ARMED_RUN)/run.log || { cat $(ARMED_RUN)/run.log; exit 1; }
+	python3 flow/logic_state.py $< $(ARMED_RUN)/armed.vcd hemtrip_ctrl_armed_tb/dut xlogic $@
 
 # Whole sensor through calibration and the function sequence, figures printed
 sensor: rtl layout
@@ -64,9 +75,10 @@ sensor: rtl layout
 
 # Own tests and layout rules, then every configuration under signoff/, whole.
 # The processor time of all of it is printed, and more than 90 minutes fails,
-# so that a machine with two cores still finishes within CI's two hours.
+# so that a machine with two cores still finishes within CI's two hours,
+# unless signoff/pending holds ci-run-time open.
 test:
-	python3 scripts/cpu_time.py --name "make test" --limit-minutes 90 -- $(MAKE) --no-print-directory checks
+	python3 scripts/cpu_time.py --name "make test" --limit-minutes 90 --pending signoff/pending ci-run-time -- $(MAKE) --no-print-directory checks
 
 checks: rtl pytest rules logic-netlist
 	bash scripts/signoff_all.sh

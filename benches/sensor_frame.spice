@@ -15,10 +15,10 @@ bdomain vddd vgnd i = v(domain_current) * min(1, max(0, (v(vddd) - v(vgnd)) / 50
 
 .include reference_sink.spice
 
-* Clock, 1 MHz through 1 kohm, crossing half the supply at 0.5 us. Its edges
-* take 100 ns where the logic runs in Icarus, which sees only the bridge's
-* threshold, since every edge costs time points in proportion to the log of its
-* speed. At transistor level the clock keeps 2 ns edges (clock_edge).
+* Clock, 1 MHz through 1 kohm with 2 ns edges, crossing half the supply at
+* 0.5 us. Edges of 100 ns let a rejected analog step cross the bridge's
+* threshold after Icarus had taken it, a time reversal that failed one trip
+* run in 40, and cost about as much once the quiet windows below were in.
 *
 * A testbench may name two quiet windows, in clock periods, in which no output
 * of the logic changes and its only changing input is the comparator, which
@@ -27,7 +27,7 @@ bdomain vddd vgnd i = v(domain_current) * min(1, max(0, (v(vddd) - v(vgnd)) / 50
 * window costs a few time points a period instead of about twenty. Outside the
 * windows the oscillator would let a rejected analog step deliver an input to
 * Icarus late, which the shim reports as a time reversal and which fails the run.
-.param clock_edge=100n
+.param clock_edge=2n
 .param quiet_first_start=1e9 quiet_first_end=2e9 quiet_second_start=3e9 quiet_second_end=4e9
 vclock_first clk_src clock_second pulse(0 {vdd} {0.5u - clock_edge/2} {clock_edge} {clock_edge} {0.5u - clock_edge} 1u
 + {quiet_first_start})

@@ -2,6 +2,10 @@
 
 .include sensor_fixture.spice
 
+* Restore the project's tolerance, since at the fixture's 1e-3 the two trips
+* differed by 0.09 % against 0.0005 % at 1e-4
+.option reltol=1e-4
+
 * Calibration by search, then normal mode, so EN rises from a powered-down bias
 * when TEST rises at 80.2 us. Synchronised TEST raises EN at the clock edge of
 * 81.5 us, and the logic arms arm_cycles edges later, since BLANK is already high.

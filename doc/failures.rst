@@ -315,7 +315,9 @@ The routed logic draws twice its share of the supply budget
    pF of wiring, and the clock pins of the 36 flops switch on every edge of
    CLK. A netlist one cell smaller without its wiring drew 1.08 uA. The sensor
    with its logic draws 4.15 uA in test mode at code 8 against 6 uA, so the
-   row is met. No clock gating was added.
+   row is met. No clock gating was added then. The kit's clock gate, shut
+   wherever no flop can change, later took the logic to 0.059 uA in test mode
+   at code 8 and 0.057 uA in normal mode at tt, nearly all of it leakage.
 
 The routed logic without its wiring stopped idd at a clock edge
    With bare cells, whose inner and connecting nodes carried only device
@@ -383,3 +385,89 @@ A calibration scan of 8 us a code read the ideal code one step high
    which load each code 20 to 45 ns later. Each code of the scan now waits
    16 us and is read at 15.5 us, which reads code 32 as a loss, as the full
    scan with 2 ns edges did.
+
+The analog part draws three times its normal-mode share at the fast corner
+   In normal mode at ff_hot the analog part drew 2.1 uA with the footer on and
+   the isolating switch and bias off. The switch's middle-node pull-up held
+   both 64 um devices at full V_DS whenever the switch was off, and the
+   footer gate drivers' off devices leaked from the rails. The pull-up now
+   acts only in calibration, where it keeps the calibration current in SNS,
+   the node is held low in normal mode, and each driver's off device is two
+   in series. The leak testbench then read 949 nA at ff_hot and 91.8 nA at
+   tt, and 808 nA and 85.5 nA of these are gate tunnelling of the two 1200 um
+   footer devices, which are on in normal mode and draw it from VDD through
+   their drivers. Narrower footers were tried in a copy of the switch. At
+   1000 um the drop at 10 mA at ss_hot rose to 22.0 mV and the current fell
+   to 816 nA at ff_hot and 77.6 nA at tt, and at 900 um to 23.9 mV, 749 nA
+   and 70.5 nA, so both stay far over 300 nA and the footers keep 1200 um.
+   A weak keeper in place of the on driver was not built, since the gate
+   tunnels the same current from VDD through whatever holds it high. A gate
+   held below VDD was not tried, since it raises the footer's drop.
+   The row stays open in signoff/pending until a footer gate that tunnels
+   less is found.
+
+The drift search stopped at a trim step in some samples
+   The drift testbench's search is one transient that stops at the end of each
+   bit's wait and alters the trim sources before it resumes. At tt, sample 5
+   stopped with 'timestep too small' at 8 us, since the altered source jumps
+   where the transient has no breakpoint. Trim lines through 10 ns of RC failed
+   in 5 of 10 samples, and a fresh operating point for each decision passed in
+   all 10 but cost 57 s of processor time a sample against 40 s. A pulse source
+   now puts a breakpoint at the end of every bit's wait, where the step that
+   follows is short and of first order, and the search ran through in all
+   samples at tt, ss_cold and ff_hot.
+
+Clock edges of 100 ns gave one trip run in 40 a time reversal
+   With the pin's clock at 100 ns edges outside the quiet windows, one trip
+   run at ss_hot (sample 4) stopped at 294.5 us, a clock edge in the reload
+   after calibration, with 'XSPICE time is behind vtime' and a time reversal
+   in the Icarus shim. An analog step that crossed the bridge's threshold in
+   the middle of a slow edge was rejected after Icarus had taken the edge.
+   The clock has 2 ns edges again. Since the quiet windows carry most of the
+   run, trip at tt then took 76 s of processor time with the same figures
+   (-0.1295 % and +1.0139 %), and all ten samples at ss_hot ran through.
+
+The routed logic stopped at clock edges at transistor level once gated
+   With the clock gate in the routed logic, idd stopped with 'timestep too
+   small' at tt at 24.5 us, the edge that arms the logic, after 12.6 minutes
+   of processor time, and the normal-current record at ff_hot stopped at
+   36 us. Each stop came 0.6 ns into a clock edge after a long step, and the
+   node named moved between vgnd, clk, rst_n and nodes inside cells from run
+   to run. The logic alone with its outputs loaded stopped the same way at
+   17.5 us. A 1 Gohm path on VGND moved the whole run's stop to 23 us. A
+   shunt capacitance on every node (cshunt) moved it to 6 us at 10 aF, and
+   the logic alone's to 17 us at 1 aF and 34.5 us at 10 aF. idd now starts the logic in the state that a gate-level run of the
+   routed netlist reaches once armed, held at the operating point by .ic on
+   each flop's holding latch, so that the transistor-level run has no
+   free-running clock edge before its windows. That run still stopped at
+   9.5 us with gear, and at 15.25 us with a largest step of 20 ns, each
+   0.6 ns into a 2 ns input edge. With trapezoidal integration it ran through
+   in 340 s of processor time, and its test-mode figures agreed with those of
+   the gear run that reached them: test_ua 3.0419 against 3.0420 uA, the
+   analog part within 0.2 % and the logic within 2 %. At ff_hot the same deck
+   stopped at 3 us. Shunts of 1 Tohm from every node to ground (rshunt), a
+   largest step of 20 ns, or a gmin of 1e-11 each carried it through at
+   ff_hot, and a 1 ohm resistance in series with the domain's 200 pF did not.
+   At tt the shunts stopped it at 2.5 us and the gmin at 15.25 us, and only
+   the largest step of 20 ns ran through at both corners (378 s at tt, with
+   test_ua 3.0434 uA against trap's 3.0419 uA). idd keeps trap with that step.
+   Every fix here moved a stop from one edge to another, so a new netlist of
+   the logic or another machine may stop again.
+
+The drift testbench did not converge at a relative tolerance of 1e-3
+   The whole-sensor testbenches with the logic in Icarus run at a reltol of
+   1e-3, which at tt cut trip from 76 to 47 s of processor time, func from 263
+   to 121 s, cal from 145 to 75 s, model from 209 to 112 s and vgnd from 70 to
+   25 s, with each figure the same or within 0.003 % (func's decision time
+   within 4 ns). The drift testbench at 1e-3 stopped with 'timestep too small'
+   in 5 of 10 samples at tt, func stopped the same way while sensing at code 1
+   at ss_cold and ss_hot, and settle's two trips, which agree within 0.0005 %
+   at 1e-4, differed by 0.09 %. The three keep 1e-4.
+
+The drift sweeps in two steps cost more
+   Each drift threshold is a DC sweep of 201 points. A sweep in steps of 1 %
+   followed by a fine sweep over the three steps around its crossing gave the
+   same figures in all ten samples at tt, but took 58 s of processor time for
+   the nominal pair of runs against 30 s, since each sweep starts with an
+   operating point of a few seconds and the points that follow cost little.
+   The single sweep stays.

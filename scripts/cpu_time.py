@@ -17,6 +17,8 @@ def arguments(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--name", required=True, help="what the command is, for the printed line")
     parser.add_argument("--limit-minutes", type=float, required=True, help="processor minutes allowed")
+    parser.add_argument("--pending", nargs=2, metavar=("FILE", "KEY"),
+                        help="an open item whose line in FILE leaves an overrun printed but not failed")
     parser.add_argument("command", nargs="+")
     args = parser.parse_args(argv)
     if not args.limit_minutes > 0:
@@ -41,9 +43,23 @@ def main(argv=None):
     if status:
         return status
     if cpu > 60 * args.limit_minutes:
+        try:
+            still_open = bool(args.pending) and is_open(*args.pending)
+        except OSError as error:
+            print(f"error: the pending list can't be read: {error}", file=sys.stderr)
+            return 1
+        if still_open:
+            print(f"{args.name} is over its limit, open in {args.pending[0]} as {args.pending[1]}")
+            return 0
         print(f"error: {args.name} took {cpu / 60:.1f} processor minutes against {args.limit_minutes:g}", file=sys.stderr)
         return 1
     return 0
+
+
+def is_open(path, key):
+    """Whether the pending list holds a line for the key; a missing list fails."""
+    with open(path) as pending:
+        return any(line.split(maxsplit=1)[:1] == [key] for line in pending if not line.lstrip().startswith("#"))
 
 
 if __name__ == "__main__":

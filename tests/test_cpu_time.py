@@ -65,3 +65,25 @@ def test_garbled_arguments_fail(argv):
     with pytest.raises(SystemExit) as raised:
         cpu_time.main(argv)
     assert raised.value.code == 2
+
+
+def test_overrun_open_in_pending_is_printed(tmp_path, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\nci-run-time  over the limit\n")
+    argv = ["--name", "busy", "--limit-minutes", "0.005", "--pending", str(pending), "ci-run-time", "--", sys.executable, "-c", BURN]
+    assert cpu_time.main(argv) == 0
+    assert "open in" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text", ["# ci-run-time\n", "ci-run-time-old  other\n", "other  ci-run-time\n", ""])
+def test_overrun_not_open_fails(tmp_path, capsys, text):
+    pending = tmp_path / "pending"
+    pending.write_text(text)
+    argv = ["--name", "busy", "--limit-minutes", "0.005", "--pending", str(pending), "ci-run-time", "--", sys.executable, "-c", BURN]
+    assert cpu_time.main(argv) == 1
+    assert "error: busy took" in capsys.readouterr().err
+
+
+def test_missing_pending_list_fails(tmp_path):
+    argv = ["--name", "busy", "--limit-minutes", "0.005", "--pending", str(tmp_path / "none"), "ci-run-time", "--", sys.executable, "-c", BURN]
+    assert cpu_time.main(argv) == 1
