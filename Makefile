@@ -121,7 +121,7 @@ datasheet-runs: rtl layout venv
 normal-current: rtl layout venv logic-netlist
 	-signoff sim signoff/hemtrip.toml idd --corner ff_hot --out $(BUILD)/records/normal_current
 	$(RECORD) $(BUILD)/records/normal_current idd doc/records/normal_current.csv \
-		normal_ua sensor_normal_ua logic_normal_ua test_ua logic_ua --made-by "make normal-current"
+		normal_ua sensor_normal_ua logic_normal_ua idd_16u_ua idd_48u_ua test_ua logic_ua --made-by "make normal-current"
 
 # Plots of the datasheet from doc/records
 datasheet-plots: venv

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trim drift: one mismatch sample, calibrated at one end of the range and tripped at the other."""
+"""Trim drift: one mismatch sample, calibrated at each end of the range and tripped at the other."""
 import os
 import re
 import subprocess
@@ -8,22 +8,20 @@ from pathlib import Path
 
 DECK = Path(__file__).with_name("drift.sp")
 
-# Calibration end, then measurement end: temperature (C) and supply (V)
-RUNS = {
-    "cold_to_hot": ((0, 1.08), (70, 1.32)),
-    "hot_to_cold": ((70, 1.32), (0, 1.08)),
-}
-FIGURES = ("trim_found", "drift_pct", "untrimmed_cold_pct")
+# Ends of the range: temperature (C) and supply (V)
+COLD = (0, 1.08)
+HOT = (70, 1.32)
+FIGURES = ("cold_to_hot_trim", "cold_to_hot_pct", "hot_to_cold_trim", "hot_to_cold_pct")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PLACEHOLDER = re.compile(r"@[A-Z_]+@")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector", re.I | re.M)
 
 
-def deck(header, netlist, calibrate, measure):
-    """The whole deck for one run. The header's own temperature goes, since .control sets it."""
+def deck(header, netlist, cold, hot):
+    """The whole deck. The header's own temperature goes, since .control sets it."""
     body = DECK.read_text().split("\n", 1)[1]
-    fills = (("BENCHES", DECK.parent), ("CALIBRATE_TEMP", calibrate[0]), ("CALIBRATE_SUPPLY", calibrate[1]),
-             ("MEASURE_TEMP", measure[0]), ("MEASURE_SUPPLY", measure[1]))
+    fills = (("BENCHES", DECK.parent), ("COLD_TEMP", cold[0]), ("COLD_SUPPLY", cold[1]),
+             ("HOT_TEMP", hot[0]), ("HOT_SUPPLY", hot[1]))
     for name, value in fills:
         body = body.replace(f"@{name}@", str(value))
     if PLACEHOLDER.search(body):
@@ -49,21 +47,20 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
-    for name, (calibrate, measure) in RUNS.items():
-        path = folder / f"drift_{name}.sp"
-        path.write_text(deck(header, netlist, calibrate, measure))
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        path.with_suffix(".log").write_text(log)
-        if done.returncode:
-            raise SystemExit(f"error: ngspice exited {done.returncode} in {path}")
-        try:
-            found = figures(log)
-        except ValueError as error:
-            raise SystemExit(f"error: {error} in {path}") from None
-        print(f"{name}_pct = {found['drift_pct']:.4f}")
-        print(f"{name}_trim = {found['trim_found']:.0f}")
-        print(f"{name}_untrimmed_cold_pct = {found['untrimmed_cold_pct']:.4f}")
+    path = folder / "drift.sp"
+    path.write_text(deck(header, netlist, COLD, HOT))
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    path.with_suffix(".log").write_text(log)
+    if done.returncode:
+        raise SystemExit(f"error: ngspice exited {done.returncode} in {path}")
+    try:
+        found = figures(log)
+    except ValueError as error:
+        raise SystemExit(f"error: {error} in {path}") from None
+    for name in ("cold_to_hot", "hot_to_cold"):
+        print(f"{name}_pct = {found[name + '_pct']:.4f}")
+        print(f"{name}_trim = {found[name + '_trim']:.0f}")
 
 
 if __name__ == "__main__":

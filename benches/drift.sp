@@ -43,35 +43,33 @@ save v(cmp)
 * Operating points cost most of the run, so each task takes as few as it
 * can. The search is one transient that waits 8 us a bit, as the logic's
 * does, and a threshold is where the comparator rises in a sweep of the domain
-* current. Vectors that must survive an analysis live in the const plot.
-let calibrate_temp = @CALIBRATE_TEMP@
-let calibrate_supply = @CALIBRATE_SUPPLY@
-let measure_temp = @MEASURE_TEMP@
-let measure_supply = @MEASURE_SUPPLY@
+* current. Both directions run in one session, so they share one mismatch
+* sample. Vectors that must survive an analysis live in the const plot.
+let cold_temp = @COLD_TEMP@
+let cold_supply = @COLD_SUPPLY@
+let hot_temp = @HOT_TEMP@
+let hot_supply = @HOT_SUPPLY@
 let full_scale = 32u
 let bit_time = 8u
+let window = 0.1
+let trims = vector(2)
 let thresholds = vector(2)
-let trim_found = 0
 
-* 0: search at the calibration end, 1: threshold at the other end with that
-* trim, 2: threshold at 0 C and 1.08 V with the trim at midscale, which is
-* the same in both runs of a sample when both see the same mismatch
+* 0: search cold, 1: threshold hot with that trim, 2: search hot,
+* 3: threshold cold with that trim
 let task = 0
-while task le 2
-  let temp_now = measure_temp
-  let supply = measure_supply
-  let trim = trim_found
-  let window = 0.1
-  if task eq 0
-    let temp_now = calibrate_temp
-    let supply = calibrate_supply
-    let trim = 32
+while task le 3
+  let direction = floor(task/2)
+  let searching = (task eq 0) or (task eq 2)
+  let temp_now = hot_temp
+  let supply = hot_supply
+  if (task eq 0) or (task eq 3)
+    let temp_now = cold_temp
+    let supply = cold_supply
   end
-  if task eq 2
-    let temp_now = 0
-    let supply = 1.08
-    let trim = 32
-    let window = 0.2
+  let trim = 32
+  if searching eq 0
+    let trim = trims[direction]
   end
   option temp = $&temp_now
   alter vvdd dc = $&supply
@@ -80,7 +78,7 @@ while task le 2
   alter vcode3 dc = $&supply
   let half = supply/2
 
-  if task eq 0
+  if searching
     alter vfoot dc = $&supply
     alter viso dc = 0
     alter vcalon dc = $&supply
@@ -97,7 +95,7 @@ while task le 2
     let bit = bit - 1
   end
 
-  if task eq 0
+  if searching
     * search from the top bit, a stop at the end of each bit's wait
     let stop_at = bit_time
     while stop_at lt 5.5*bit_time
@@ -140,17 +138,20 @@ while task le 2
   end
   setplot const
   destroy all
-  if task eq 0
-    let trim_found = $trim_text
+  if searching
+    let trims[direction] = $trim_text
   else
-    let thresholds[task - 1] = $threshold_text
+    let thresholds[direction] = $threshold_text
   end
   let task = task + 1
 end
 
-let drift_pct = thresholds[0]
-let untrimmed_cold_pct = thresholds[1]
-print trim_found
-print drift_pct
-print untrimmed_cold_pct
+let cold_to_hot_trim = trims[0]
+let cold_to_hot_pct = thresholds[0]
+let hot_to_cold_trim = trims[1]
+let hot_to_cold_pct = thresholds[1]
+print cold_to_hot_trim
+print cold_to_hot_pct
+print hot_to_cold_trim
+print hot_to_cold_pct
 .endc

@@ -2,9 +2,9 @@
 
 .include sensor_fixture.spice
 
-* Restore the project's tolerance, since at the fixture's 1e-3 the sensing at
-* code 1 stopped with 'timestep too small' at ss_cold and ss_hot
-.option reltol=1e-4
+* Tolerance of 5e-4, since at the fixture's 1e-3 the sensing at code 1
+* stopped with 'timestep too small' at ss_cold and ss_hot
+.option reltol=5e-4
 
 * Supply ramp and reset; RST_N pulses again in test mode at 390 us
 .param rise=2n

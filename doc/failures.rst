@@ -462,7 +462,9 @@ The drift testbench did not converge at a relative tolerance of 1e-3
    within 4 ns). The drift testbench at 1e-3 stopped with 'timestep too small'
    in 5 of 10 samples at tt, func stopped the same way while sensing at code 1
    at ss_cold and ss_hot, and settle's two trips, which agree within 0.0005 %
-   at 1e-4, differed by 0.09 %. The three keep 1e-4.
+   at 1e-4, differed by 0.09 %. Drift and settle keep 1e-4. func runs at
+   5e-4, where it passed at the four locked corners in 133 s of processor
+   time a run against about 224 s at 1e-4, its decision times within 2 ns.
 
 The drift sweeps in two steps cost more
    Each drift threshold is a DC sweep of 201 points. A sweep in steps of 1 %
@@ -470,4 +472,8 @@ The drift sweeps in two steps cost more
    same figures in all ten samples at tt, but took 58 s of processor time for
    the nominal pair of runs against 30 s, since each sweep starts with an
    operating point of a few seconds and the points that follow cost little.
-   The single sweep stays.
+   The single sweep stays. Both directions of a sample then moved into one
+   ngspice session, which shares one mismatch sample by itself and drops the
+   untrimmed threshold that each of two sessions had measured to show it.
+   That took 25 s against 30 s with the same figures at tt, ss_cold and
+   ff_hot.

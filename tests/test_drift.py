@@ -12,24 +12,25 @@ HEADER = ".lib models.lib mos_tt_mismatch\n.option seed=7\n.temp 27\n.param vdd=
 
 LOG = """
 Doing analysis at TEMP = 0.000000 and TNOM = 27.000000
-trim_found = 3.5000000000e+01
-drift_pct = -1.2500000000e+00
-untrimmed_cold_pct = 2.7500000000e+00
+cold_to_hot_trim = 3.5000000000e+01
+cold_to_hot_pct = -1.2500000000e+00
+hot_to_cold_trim = 3.4000000000e+01
+hot_to_cold_pct = 2.7500000000e+00
 """
 
 
 def test_deck_fills_both_ends():
     text = drift.deck(HEADER, "/run/cells.spice", (0, 1.08), (70, 1.32))
-    assert "let calibrate_temp = 0\n" in text
-    assert "let calibrate_supply = 1.08\n" in text
-    assert "let measure_temp = 70\n" in text
-    assert "let measure_supply = 1.32\n" in text
+    assert "let cold_temp = 0\n" in text
+    assert "let cold_supply = 1.08\n" in text
+    assert "let hot_temp = 70\n" in text
+    assert "let hot_supply = 1.32\n" in text
     assert f".include {ROOT / 'benches'}/reference_sink.spice" in text
     assert "@" not in text
 
 
 def test_deck_takes_out_header_temperature_only():
-    text = drift.deck(HEADER, "/run/cells.spice", (70, 1.32), (0, 1.08))
+    text = drift.deck(HEADER, "/run/cells.spice", (0, 1.08), (70, 1.32))
     assert ".temp" not in text
     assert ".option seed=7" in text
     assert ".include /run/cells.spice" in text
@@ -46,9 +47,10 @@ def test_deck_refuses_unfilled_placeholder(tmp_path, monkeypatch):
 
 def test_figures_known_answer_and_sign():
     found = drift.figures(LOG)
-    assert found["trim_found"] == 35
-    assert found["drift_pct"] == pytest.approx(-1.25, abs=1e-9)
-    assert found["untrimmed_cold_pct"] == pytest.approx(2.75, abs=1e-9)
+    assert found["cold_to_hot_trim"] == 35
+    assert found["cold_to_hot_pct"] == pytest.approx(-1.25, abs=1e-9)
+    assert found["hot_to_cold_trim"] == 34
+    assert found["hot_to_cold_pct"] == pytest.approx(2.75, abs=1e-9)
 
 
 @pytest.mark.parametrize("missing", drift.FIGURES)
@@ -58,9 +60,9 @@ def test_figures_missing_figure_fails(missing):
         drift.figures(log)
 
 
-@pytest.mark.parametrize("garbled", ["drift_pct = nan", "drift_pct = failed", "drift_pct = -1.2e+00,-3"])
+@pytest.mark.parametrize("garbled", ["cold_to_hot_pct = nan", "cold_to_hot_pct = failed", "cold_to_hot_pct = -1.2e+00,-3"])
 def test_figures_garbled_figure_fails(garbled):
-    log = LOG.replace("drift_pct = -1.2500000000e+00", garbled)
+    log = LOG.replace("cold_to_hot_pct = -1.2500000000e+00", garbled)
     with pytest.raises(ValueError):
         drift.figures(log)
 
