@@ -335,16 +335,102 @@ corners, against 2.4 % before.
 
 The drift testbench (benches/drift.py with benches/drift.sp) holds the rows
 drift_cold_to_hot and drift_hot_to_cold. On one mismatch sample, one ngspice
-run searches the trim at 0 C and 1.08 V and measures the code-8 threshold with
-that trim at 70 C and 1.32 V, and a second run does the reverse. The search
-is one transient that sets a bit every 8 us, as the logic does, and the
-threshold is where the comparator rises in a DC sweep of the domain current
-over +-10 % of 32 uA in steps of 0.1 %. A sweep carries no ramp's lag, and each
-operating point costs about 2 s of processor time, which the first cut spent
-on every one of its 23 decisions. Both runs also measure the untrimmed
-threshold at 0 C and 1.08 V, which came out equal to the printed four decimals
-in all 30 samples of the CI run, so both runs of a sample see the same
-mismatch. In that run the threshold error at mean +-3 sigma of 10 samples
-was -3.3 to +3.5 % calibrated cold and tripped hot, and -4.2 to +2.2 %
-calibrated hot and tripped cold, against +-8 %. Both include the calibration
-source's mismatch and the last trim step, as threshold_error does.
+session searches the trim at 0 C and 1.08 V and measures the code-8 threshold
+with that trim at 70 C and 1.32 V, then does the reverse, so both directions
+see the same mismatch. The search is one transient that sets a bit every 8 us,
+as the logic does, and the threshold is where the comparator rises in a DC
+sweep of the domain current over +-10 % of 32 uA in steps of 0.1 %. A sweep
+carries no ramp's lag, and each operating point costs about 2 s of processor
+time, which the first cut spent on every one of its 23 decisions. In the CI
+run the threshold error at mean +-3 sigma of 10 samples was -3.45 to +2.27 %
+calibrated cold and tripped hot, and -3.89 to +2.04 % the other way, against
++-8 %. Both include the calibration source's mismatch and the last trim step,
+as threshold_error does.
+
+Cost of the runs
+----------------
+
+CI keeps the processor time of ``make test`` within 90 minutes, so that a
+machine with two cores ends within CI's two hours, and no run may take more
+than 10 minutes. The whole-sensor testbenches were made cheaper without
+changing what a row measures. An XSPICE oscillator clocks the logic in quiet
+windows, where no output of the logic changes. The testbenches with the logic
+in Icarus run at a relative tolerance of 1e-3, except func and settle
+(doc/failures.rst). The drift testbench searches the trim in one transient
+and takes each threshold from a DC sweep of the domain current, the cal
+testbench scans five trim codes around the searched one in a second run, and
+idd starts the routed logic in its armed state.
+
+.. list-table:: Processor time of one run at tt, before and after, on this machine
+   :header-rows: 1
+
+   * - Testbench
+     - Before
+     - After
+   * - trip, one sample
+     - 119 s
+     - 47 s
+   * - drift, one sample
+     - 100 s
+     - 25 s
+   * - cal
+     - 281 s
+     - 75 s
+   * - model
+     - 234 s
+     - 112 s
+   * - vgnd
+     - 72 s
+     - 25 s
+   * - idd
+     - 948 s
+     - 378 s
+
+The trip time before is from one core with nothing else running, and the
+other times before were taken with other runs on the machine, so they read
+high by up to a factor of two. In the CI run that the README names, ``make
+test`` took 83.2 processor minutes against about 180 before, and the wall
+times of each testbench's runs, each on a core of its own, summed to about 30
+minutes for trip, 10 for
+drift, 9 for func, 7 for model, 6 for idd, 5 for cal, 4 for settle and 2 for
+vgnd. func runs at a reltol of 5e-4 and settle at 1e-4 (doc/failures.rst).
+
+.. list-table:: Figures before and after, same sample and corner (tt)
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - trip, threshold error at code 8, nominal
+     - -0.1283 %
+     - -0.1270 %
+   * - trip, untrimmed error, nominal
+     - +1.016 %
+     - +1.017 %
+   * - drift, threshold error cold to hot and hot to cold, nominal
+     - +0.28 % and -0.93 %
+     - +0.25 % and -0.95 %
+   * - cal, cycles, searched and ideal code
+     - 55, 31 and 31
+     - 55, 31 and 31
+   * - vgnd, VGND while sensing and at 186 uA
+     - 0.24463 V and 0.34012 V
+     - 0.24463 V and 0.34012 V
+   * - model, agreement at code 8
+     - -0.5525 %
+     - -0.5469 %
+   * - model, code sweep and comparator noise
+     - -1.5997 % and 28.44 nA
+     - -1.5927 % and 28.14 nA
+   * - settle, shift of the trip
+     - 0.0005 %
+     - 0.015 %
+
+Each figure moved by far less than its row's resolution: the trim step is
+0.78 % and the trip rows judge mean +-3 sigma against +-8 %. settle's shift
+grew to 0.015 % once settle had quiet windows and the clock its 2 ns edges
+again, which was not traced further, and stays far inside its 0.5 %. The drift
+thresholds come from a sweep in steps of 0.1 % of 32 uA against the halving
+search's 0.02 %, which accounts for their shift. idd now starts
+from a different state and integrates otherwise, and doc/failures.rst compares
+its figures between the two methods of integration.

@@ -248,14 +248,14 @@ blocks from their schematics with estimated wire loads.
      - Simulated as
    * - Trip threshold error at code 8 after calibration, mean +-3 sigma of 10 samples
      - +-8 %
-     - -2.10 to +1.98 %
-     - ff_hot, ss_cold
+     - -1.83 to +2.02 %
+     - tt
      - trip
      - schematic, extracted core
    * - Trip threshold error at code 8 with the trim at midscale, mean +-3 sigma (reported)
      - none
-     - -11.2 to +15.1 %
-     - ss_cold
+     - -8.70 to +9.71 %
+     - ss_cold, tt
      - trip
      - schematic, extracted core
    * - Footer drop in normal mode at 10 mA
@@ -290,13 +290,13 @@ blocks from their schematics with estimated wire loads.
      - schematic, extracted core
    * - Supply current in test mode at code 8, with the logic
      - 6 uA
-     - 4.15 uA
+     - 3.04 uA
      - tt
      - idd
      - schematic, extracted core, routed logic at transistor level
    * - Opened-footer leakage with VGND at VDD (stretch)
      - 300 nA
-     - 10.6 nA
+     - 10.8 nA
      - ff_hot
      - leak
      - schematic
@@ -349,12 +349,16 @@ blocks from their schematics with estimated wire loads.
      - flow
      - routed logic
 
-The project holds rows of its own as well. They are met in the same run: the
+The project holds rows of its own as well. These are met in the same run: the
 arming cases (0 failed checks), the trip at the earliest arming against one
-50 us later (0.0005 %), the trim drift between the ends of the range (-3.3 to
-+3.5 % calibrated cold and tripped hot, -4.2 to +2.2 % the other way, mean
-+-3 sigma of 10 samples), the logic's unconstrained paths (0), and the model's
-code sweep as a binding row at tt, ss_cold and ss_hot (-1.55 to -1.83 %).
+50 us later (0.020 %), the trim drift between the ends of the range (-3.45 to
++2.27 % calibrated cold and tripped hot, -3.89 to +2.04 % the other way, mean
++-3 sigma of 10 samples), the logic's unconstrained paths (0), the model's
+code sweep as a binding row at tt, ss_cold and ss_hot (-1.55 to -1.83 %), and
+the logic's supply current in test mode at code 8 (0.059 uA against 0.3 uA,
+tt). Two are missed and open in signoff/pending: the whole sensor's current in
+normal mode (0.156 uA against 0.1 uA, tt) and the analog part's (949 nA
+against 300 nA, ff_hot).
 The drawn core alone holds its copy within -2.0 to +4.6 % of 1/32 before trim
 (mean +-3 sigma of 10 samples, extracted).
 
@@ -362,18 +366,49 @@ Supply current
 --------------
 
 The sensor draws its bias, the DAC, the comparator and the footer's leakage
-from VDD, and the control logic draws 1.17 uA with CLK running in every mode
-(idd.logic_ua, the routed netlist of the logic with its extracted wiring at
-transistor level, tt). Its clock tree and the clock pins of its 36 flops
-switch on every cycle, which is above the 0.5 uA that the plan gave the logic.
-In normal mode the sensor's bias is off and the analog part leaks
-0.135 uA, so the whole draws 1.31 uA with CLK running.
+from VDD. The control logic's clock passes through the kit's clock gate, which
+is shut in normal mode, armed and sensing, so that with CLK running the logic
+draws little more than its leakage. The idd testbench runs the routed netlist
+of the logic with its extracted wiring at transistor level, started in the
+armed state, and measures each state over four clock periods.
+
+.. list-table:: Supply current in uA with CLK running (idd, schematic with the extracted core and the routed logic)
+   :header-rows: 1
+
+   * - Mode
+     - Analog part, tt
+     - Logic, tt
+     - Whole, tt
+     - Whole, ff_hot
+   * - Test mode, code 8, PASS_FAIL low
+     - 2.65
+     - 0.059
+     - 2.70
+     - 6.40
+   * - Test mode, code 8, PASS_FAIL high
+     - 2.98
+     - 0.059
+     - 3.04
+     - 6.65
+   * - Normal mode
+     - 0.098
+     - 0.058
+     - 0.156
+     - 2.27
+
+The tt column is from the CI run that the README names. The ff_hot column is
+from ``make normal-current`` (doc/records/normal_current.csv), where the logic
+draws 1.32 uA of leakage in normal mode and the analog part 0.96 uA. In normal
+mode most of the analog part's current is gate tunnelling of the two footer
+devices, which are on: 85 nA at tt and 808 nA at ff_hot in the leak
+testbench. The whole sensor's normal-mode current misses the project's row of
+0.1 uA at tt, and at ff_hot the 1.5 uA aimed at (signoff/pending).
 
 The DAC delivers its whole threshold only while the copy takes it, so the
 supply grows with CODE mostly while PASS_FAIL is high. The supply_sweep
 testbench holds the domain at half and then 1.5 times the threshold at each
 code (tt, the decks of ``make datasheet-runs``). It runs the logic in Icarus, so its figures
-leave out the logic's 1.17 uA, which does not depend on CODE.
+leave out the logic's current, which does not depend on CODE.
 
 .. list-table:: Supply current in uA at tt, logic excluded
    :header-rows: 1
@@ -394,8 +429,8 @@ leave out the logic's 1.17 uA, which does not depend on CODE.
      - 4.10
      - 5.89
 
-With the logic, code 8 draws 4.15 uA at most (the specification's row), and
-code 31 with PASS_FAIL high about 7.1 uA.
+With the logic, code 8 draws 3.04 uA at most (the specification's row), and
+code 31 with PASS_FAIL high about 6.0 uA.
 
 .. image:: supply_current.png
 
@@ -487,11 +522,13 @@ Every binding row of the specification is met. These are not:
   ff_hot, against the 30 nA that the design budgeted, because V_SNS is lower
   there than the leak testbench assumes. The model carries this current, and
   it lowers the threshold by 0.9 % at code 4.
-- The logic draws 1.17 uA against the 0.5 uA budgeted for it, since its clock
-  tree runs in every mode. The supply row is still met at 4.15 uA.
+- In normal mode the whole sensor draws 0.156 uA at tt with CLK running
+  against the project's 0.1 uA, and the analog part 0.95 uA at ff_hot
+  against 0.3 uA. Most of the analog part's share is gate tunnelling of the
+  footer devices, which are on in normal mode.
 - In calibration VBP settles in 3.6 to 9.6 us against a 5 us budget. The
   search decides its first bit 14 us after EN and lands on the ideal code.
-- At code 31 with PASS_FAIL high the sensor draws about 7.1 uA. The
+- At code 31 with PASS_FAIL high the sensor draws about 6.0 uA. The
   specification's supply row is at code 8 only.
 
 signoff/pending lists each of them.

@@ -67,8 +67,8 @@ First review
      - moderate
      - The logic holds its clocked state still once armed, and idd runs
        the routed netlist of the flow at transistor level.
-     - idd at tt with CLK running, both comparator states (logic 1.17 uA of
-       4.15 uA, over its 0.5 uA budget, listed in signoff/pending)
+     - idd at tt with CLK running, both comparator states (logic 0.059 uA of
+       3.04 uA with its clock gated, within its 0.5 uA budget)
    * - R7
      - Rows that need the extracted core pass on the schematic in a
        configuration of kind models.

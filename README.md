@@ -26,36 +26,39 @@ The mirror, the threshold DAC and the comparator carry ratio errors of several p
 
 ## Results
 
-Every figure below is from the last CI run, `signoff run signoff/hemtrip.toml` and `signoff run signoff/hemtrip_core.toml` on a clean clone, which ended SIGNOFF PASS for both. The sense mirror and the comparator (hemtrip_core) are simulated from their extracted layout, and the other blocks from their schematics with estimated wire loads. The control logic is co-simulated in Icarus in every whole-sensor testbench except idd, which runs its routed netlist on the kit's cells at transistor level. doc/datasheet.rst gives the sensor's use, its timing, the supply current against code and the plots, and its electrical table names the testbench of each row.
+Every figure below is from the last CI run, `.ci/run` on a clean clone with an empty HOME, whose `make test` ran `signoff run signoff/hemtrip.toml` and `signoff run signoff/hemtrip_core.toml`. hemtrip.toml ended SIGNOFF OPEN, with the rows of signoff/pending open, and hemtrip_core.toml SIGNOFF PASS. `make test` took 83.2 processor minutes, 17.1 minutes on 8 cores. The sense mirror and the comparator (hemtrip_core) are simulated from their extracted layout, and the other blocks from their schematics with estimated wire loads. The control logic is co-simulated in Icarus in every whole-sensor testbench except idd, which runs its routed netlist on the kit's cells at transistor level, started in the armed state that a gate-level run of the same netlist reaches. doc/datasheet.rst gives the sensor's use, its timing, the supply current against code and the plots, and its electrical table names the testbench of each row.
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
 | Function at typical and at every corner (failed checks) | 0 | 0 | every corner |
-| Trip threshold error at code 8 after calibration, mean +-3 sigma of 10 samples | +-8 % | -2.1 to +2.0 % | ff_hot, ss_cold |
-| Trip threshold error at code 8, trim at midscale, mean +-3 sigma (reported) | none | -11.2 to +15.1 % | ss_cold |
+| Trip threshold error at code 8 after calibration, mean +-3 sigma of 10 samples | +-8 % | -1.8 to +2.0 % | tt |
+| Trip threshold error at code 8, trim at midscale, mean +-3 sigma (reported) | none | -8.7 to +9.7 % | ss_cold, tt |
 | Footer drop at 10 mA | 25 mV | 19.1 mV | ss_hot |
 | Virtual-ground rise at 48 uA, code 8 | 0.5 V | 0.30 V | ss_cold |
 | Decision time at 48 uA, code 8 | 5 us | 2.01 us | ss_cold |
 | Clock cycles from reset release to CAL_DONE | 64 | 55 | every corner |
 | Calibrated code against the ideal code | 1 step | 0 steps | every corner |
-| Supply current in test mode at code 8, logic included | 6 uA | 4.15 uA | tt |
-| Opened-footer leakage with VGND at VDD (stretch) | 300 nA | 10.6 nA | ff_hot |
+| Supply current in test mode at code 8, logic included | 6 uA | 3.04 uA | tt |
+| Opened-footer leakage with VGND at VDD (stretch) | 300 nA | 10.8 nA | ff_hot |
 | Threshold error over codes 4 to 31, model (stretch) | 4 % | +4.27 %, missed | ff_hot |
 | Comparator noise referred to the domain current, estimate from .noise (stretch) | none | 30.6 nA rms | ss_cold |
 | Model against transistors at code 8 | +-3 % | -0.55 % | tt |
 | Logic testbench (failed checks) and unknown outputs after reset | 0 | 0 and 0 | no corner |
 | Flow violations, setup and hold slack at slow and fast Liberty with 5 % derate | 0, 0 ns, 0 ns | 0, 18.7 ns, 0.114 ns | no corner |
 | Arming cases of the project (failed checks) | 0 | 0 | every corner |
-| Trip at the earliest arming against one 50 us later (project) | 0.5 % | 0.0005 % | ss_hot |
-| Trip error calibrated at 0 C and 1.08 V, tripped at 70 C and 1.32 V, mean +-3 sigma of 10 samples (project) | +-8 % | -3.3 to +3.5 % | tt |
-| Trip error calibrated at 70 C and 1.32 V, tripped at 0 C and 1.08 V, mean +-3 sigma of 10 samples (project) | +-8 % | -4.2 to +2.2 % | ff_hot |
+| Trip at the earliest arming against one 50 us later (project) | 0.5 % | 0.020 % | ss_hot |
+| Trip error calibrated at 0 C and 1.08 V, tripped at 70 C and 1.32 V, mean +-3 sigma of 10 samples (project) | +-8 % | -3.5 to +2.3 % | ff_hot, tt |
+| Trip error calibrated at 70 C and 1.32 V, tripped at 0 C and 1.08 V, mean +-3 sigma of 10 samples (project) | +-8 % | -3.9 to +2.0 % | ss_cold, ff_hot |
 | Model's code sweep, binding at tt, ss_cold and ss_hot (project) | +-4 % | -1.83 % | ss_hot |
 | Unconstrained paths of the logic (project) | 0 | 0 | no corner |
+| Logic's supply current in test mode at code 8, CLK running (project) | 0.3 uA | 0.059 uA | tt |
+| Whole sensor's supply current in normal mode, CLK running (project) | 0.1 uA | 0.156 uA, missed | tt |
+| Analog part's supply current in normal mode (project) | 300 nA | 949 nA, missed | ff_hot |
 | Copy ratio error before trim at 32 uA, hemtrip_core alone, mean +-3 sigma of 10 samples | +-15 % | -2.0 to +4.6 % | ss_cold |
 
-The logic draws 1.17 uA of the 4.15 uA at code 8, mostly in its clock tree, which runs in every mode. In normal mode the analog part draws 0.135 uA with its bias off, and the whole 1.31 uA with CLK running. Four planted faults are caught: footer_width_per_finger by footer_drop (1062 mV), sense_edge_on_blank_rising by logic_bench (289 failed checks), dac_bit4_unit_short by the model's code sweep (-6.1 %), and copy_source_strap by LVS of the core. The drift rows come from benches/drift.py, which searches the trim by operating points rather than through the logic and is described in doc/corners.rst with the crossing runs and the blocks' mismatch.
+The logic's clock passes through the kit's clock gate, which is shut in normal mode, armed and sensing, so with CLK running the logic draws 0.059 uA of the 3.04 uA at code 8, nearly all leakage. In normal mode the whole sensor draws 0.156 uA at tt, against the project's 0.1 uA, and 2.27 uA at ff_hot (`make normal-current`, doc/records/normal_current.csv). Most of the analog part's share is gate tunnelling of the footer devices, which are on in normal mode, and signoff/pending holds both normal-mode rows open. Four planted faults are caught: footer_width_per_finger by footer_drop (1062 mV), sense_edge_on_blank_rising by logic_bench (335 failed checks), dac_bit4_unit_short by the model's code sweep (-6.1 %), and copy_source_strap by LVS of the core. The drift rows come from benches/drift.py, which searches the trim in a transient of its own rather than through the logic and is described in doc/corners.rst with the crossing runs and the blocks' mismatch.
 
-Rows that are not met, block budgets that are missed, and the CI run time are listed in `signoff/pending`, which CI prints.
+Rows that are not met and block budgets that are missed are listed in `signoff/pending`, which CI prints.
 
 ## Model and logic
 
@@ -65,7 +68,7 @@ The logic testbench (benches/logic/) runs rtl/hemtrip_ctrl.sv in Icarus around a
 
 ## Trim and bias
 
-The trim DAC scales the threshold unit by s(t) = 0.75 + t/128 as drawn, so the six-bit trim spans 0.75 to 1.242 of the unit in steps of 0.78 % of midscale. The plan's t/126 would have ended at 1.25. The law as drawn is kept, since calibration only needs a monotonic trim whose span covers the untrimmed error, and the untrimmed error stays within -11.2 to +15.1 % at mean +-3 sigma against the trim's -25 to +24 %.
+The trim DAC scales the threshold unit by s(t) = 0.75 + t/128 as drawn, so the six-bit trim spans 0.75 to 1.242 of the unit in steps of 0.78 % of midscale. The plan's t/126 would have ended at 1.25. The law as drawn is kept, since calibration only needs a monotonic trim whose span covers the untrimmed error, and the untrimmed error stays within -8.7 to +9.7 % at mean +-3 sigma against the trim's -25 to +24 %.
 
 VCASN comes from a replica of the copy's cascode over an eighth of a sense unit, both at the current density of the code-8 trip, so the copy's drain sits at V_SNS there at every corner and temperature. This keeps the mirror's ratio within 0.1 to 0.7 % between 0 C and 70 C, where the first cut moved by 2 %, and the whole threshold before trim within 0.23 %.
 
@@ -119,7 +122,7 @@ Two commands do all set-up:
 | Command | What it does |
 |---|---|
 | `make sensor` | builds the logic and the core's layout and runs the whole sensor from a supply ramp through calibration and the function sequence at tt, printing its figures |
-| `make test` | builds everything (the logic's flow and its netlist on the kit's cells too), runs the project's pytest cases and the layout rule script, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, prints the processor time of all of it, and fails on any failure, SIGNOFF FAIL or ERROR, or on more than 90 processor minutes |
+| `make test` | builds everything (the logic's flow and its netlist on the kit's cells too), runs the project's pytest cases and the layout rule script, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, prints the processor time of all of it, and fails on any failure, SIGNOFF FAIL or ERROR, or on more than 90 processor minutes unless signoff/pending holds ci-run-time open |
 
 Other targets are `make layout`, `make rules`, `make pytest`, `make flow` (the logic's OpenROAD flow with its figures) and `make logic` (the logic's testbench and reset test). Several run outside CI and keep their results in the project:
 
@@ -130,7 +133,7 @@ Other targets are `make layout`, `make rules`, `make pytest`, `make flow` (the l
 | `make code-sweep` | the whole sensor's threshold at every code 1 to 31 at tt, against the model | doc/records/code_sweep.csv |
 | `make model-mismatch` | the model's threshold error over 300 draws of its parameters | doc/records/model_mismatch.csv |
 | `make datasheet-runs` | decision time against code, domain current and domain capacitance, VGND and supply current against code | doc/records/ |
-| `make normal-current` | idd at ff_hot, the whole sensor's current in normal mode with the routed logic at transistor level | doc/records/normal_current.csv |
+| `make normal-current` | idd at ff_hot, the whole sensor's current in normal mode with the routed logic at transistor level, aimed at 1.5 uA | doc/records/normal_current.csv |
 | `make datasheet-plots` | the datasheet's plots from doc/records | doc/*.png |
 
 ## Layout of the project
@@ -140,7 +143,7 @@ Other targets are `make layout`, `make rules`, `make pytest`, `make flow` (the l
 | cells/ | one SPICE subcircuit a block, with the reason for each size beside the device, and the levels above (hemtrip_core, hemtrip_analog) |
 | rtl/ | the control logic |
 | model/ | the Python model of the threshold after calibration, and the scripts of its records |
-| flow/ | the logic's OpenROAD configuration, constraints and script, and the writer of its netlist on the kit's cells |
+| flow/ | the logic's OpenROAD configuration, constraints and script, the writer of its netlist on the kit's cells, and the writer of the armed state that idd starts from |
 | layout/ | the core's drawing script and the script of its picture |
 | benches/ | the ngspice testbenches, the whole-sensor fixture and stimulus they share, the reference sink, the scripts of the drift, model and logic testbenches, and the logic's SystemVerilog testbenches |
 | signoff/ | the configurations, the locked limits, the pending list, and the configurations of the runs outside CI (crossings/, records/) |
