@@ -1,5 +1,5 @@
-* Stimulus shared by the vgnd and idd testbenches: midscale trim loaded after
-* reset, code 8, TEST set by each testbench
+* Stimulus of the vgnd testbench: midscale trim loaded after reset, code 8,
+* TEST set by the testbench. idd starts armed and holds its own sources.
 
 .param rise=2n
 vvdd vdd 0 {vdd}

@@ -19,10 +19,10 @@ COMBINATIONAL = re.compile(r"sg13g2_(?!dfr|dll|dlh|sdf|lgcp|slgcp|dfe|dfs)\w+")
 
 def final_values(vcd):
     """{scope path: {variable: value}} at the end of a VCD; scope paths joined with '/'."""
-    ids, scopes, values = {}, [], {}
-    header, body = vcd.split("$enddefinitions", 1) if "$enddefinitions" in vcd else (None, None)
-    if header is None:
+    if "$enddefinitions" not in vcd:
         raise NetlistError("the dump has no definitions")
+    ids, scopes, values = {}, [], {}
+    header, body = vcd.split("$enddefinitions", 1)
     for line in header.splitlines():
         words = line.split()
         if words[:2] == ["$scope", "module"] and len(words) >= 3:
