@@ -389,7 +389,8 @@ idd starts the routed logic in its armed state.
 The trip time before is from one core with nothing else running, and the other
 times before were taken with other runs on the machine, so they read high by up
 to a factor of two. In the CI run that the README names, ``make test`` took
-87.2 processor minutes (83.2 in the run before it, with the same figures)
+84.8 processor minutes (87.2 and 83.2 in the two runs before it, with the same
+figures)
 against about 180 before, and the wall times of each testbench's runs, each on
 a core of its own, summed to about 30 minutes for trip, 10 for drift, 9 for
 func, 7 for model, 6 for idd, 5 for cal, 4 for settle and 2 for vgnd. func runs

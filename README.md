@@ -26,7 +26,7 @@ The mirror, the threshold DAC and the comparator carry ratio errors of several p
 
 ## Results
 
-Every figure below is from the last CI run, `.ci/run` on a clean clone with an empty HOME, whose `make test` ran `signoff run signoff/hemtrip.toml` and `signoff run signoff/hemtrip_core.toml`. hemtrip.toml ended SIGNOFF OPEN, with the rows of signoff/pending open, and hemtrip_core.toml SIGNOFF PASS. `make test` took 87.2 processor minutes, 18.0 minutes on 8 cores (83.2 processor minutes in the run before it, with the same figures). The sense mirror and the comparator (hemtrip_core) are simulated from their extracted layout, and the other blocks from their schematics with estimated wire loads. The control logic is co-simulated in Icarus in every whole-sensor testbench except idd, which runs its routed netlist on the kit's cells at transistor level, started in the armed state that a gate-level run of the same netlist reaches. doc/datasheet.rst gives the sensor's use, its timing, the supply current against code and the plots, and its electrical table names the testbench of each row.
+Every figure below is from the last CI run, `.ci/run` on a clean clone with an empty HOME, whose `make test` ran `signoff run signoff/hemtrip.toml` and `signoff run signoff/hemtrip_core.toml`. hemtrip.toml ended SIGNOFF OPEN, with the rows of signoff/pending open, and hemtrip_core.toml SIGNOFF PASS. `make test` took 84.8 processor minutes, 17.8 minutes on 8 cores (87.2 and 83.2 processor minutes in the two runs before it, with the same figures). The sense mirror and the comparator (hemtrip_core) are simulated from their extracted layout, and the other blocks from their schematics with estimated wire loads. The control logic is co-simulated in Icarus in every whole-sensor testbench except idd, which runs its routed netlist on the kit's cells at transistor level, started in the armed state that a gate-level run of the same netlist reaches. doc/datasheet.rst gives the sensor's use, its timing, the supply current against code and the plots, and its electrical table names the testbench of each row.
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
