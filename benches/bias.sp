@@ -16,7 +16,7 @@ rcal cal_src cal_on 1k
 * Loads: calibration source, DAC at code 8 and midscale trim, sense mirror, comparator
 xbias bias_vdd vss iref en vbp vcasp vbn vcasn hemtrip_bias
 xcalsrc vdd sns vbp vcasp cal_on vss hemtrip_calsrc
-xdac vdd vss x vbp vcasp vbn vss vss vss vss vss vdd vss vss vss vdd vss hemtrip_dac
+xdac vdd vss x vbp vcasp vbn vss vss vss vss vss vdd vss vss vss vdd vss vcasn hemtrip_dac
 xcore vdd vss sns x vcasn vbp vbn en cmp hemtrip_core
 ccmp cmp 0 20f
 

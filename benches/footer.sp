@@ -13,7 +13,7 @@ riso iso_src iso_on 1k
 vcal cal_src 0 0
 rcal cal_src cal_on 1k
 
-X1 vdd 0 vgnd sns foot_on iso_on cal_on hemtrip_switch
+X1 vdd 0 vgnd sns foot_on iso_on cal_on vbp vbn hemtrip_switch
 * sense diode stand-in, 0.42 V at 186 uA, ss_cold
 XMLOAD sns sns 0 0 sg13_lv_nmos w=44u l=1u ng=4
 

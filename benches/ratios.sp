@@ -13,7 +13,7 @@ xcore vdd 0 sns x_copy vcasn vbp vbn en cmp hemtrip_core
 vcopy x_copy 0 0.65
 
 * Threshold at code 8 and midscale trim into its own X
-xdac vdd 0 x_dac vbp vcasp vbn 0 0 0 0 0 en 0 0 0 en 0 hemtrip_dac
+xdac vdd 0 x_dac vbp vcasp vbn 0 0 0 0 0 en 0 0 0 en 0 vcasn hemtrip_dac
 vdac vdd_x x_dac 0
 vx vdd_x 0 0.65
 

@@ -23,11 +23,11 @@ xbuf_trim1 trim1_b TRIM1 VDD VSS sg13g2_buf_1
 xbuf_trim0 trim0_b TRIM0 VDD VSS sg13g2_buf_1
 
 * Blocks
-xswitch VDD VSS VGND SNS foot_b iso_b cal_b hemtrip_switch
+xswitch VDD VSS VGND SNS foot_b iso_b cal_b VBP VBN hemtrip_switch
 xbias VDD VSS IREF en_b VBP VCASP VBN VCASN hemtrip_bias
 xcalsrc VDD SNS VBP VCASP cal_b VSS hemtrip_calsrc
 xdac VDD VSS X VBP VCASP VBN trim0_b trim1_b trim2_b trim3_b trim4_b trim5_b
-+ code0_b code1_b code2_b code3_b code4_b hemtrip_dac
++ code0_b code1_b code2_b code3_b code4_b VCASN hemtrip_dac
 xcore VDD VSS SNS X VCASN VBP VBN en_b CMP hemtrip_core
 
 * Wires between the blocks, estimates; the core's own come from its extraction

@@ -1,7 +1,7 @@
 * Hemtrip trim and threshold DAC
 * Each threshold bit's units are one device: its error is the sum of the
 * units', which the kit draws from the total area alike.
-.subckt hemtrip_dac VDD VSS X VBP VCASP VBN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CODE0 CODE1 CODE2 CODE3 CODE4
+.subckt hemtrip_dac VDD VSS X VBP VCASP VBN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CODE0 CODE1 CODE2 CODE3 CODE4 VCASN
 * input complements
 XITRIM0P TRIM0B TRIM0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XITRIM0N TRIM0B TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1

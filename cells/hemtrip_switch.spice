@@ -1,6 +1,6 @@
 * hemtrip_switch
 
-.subckt hemtrip_switch VDD VSS VGND SNS FOOT_ON ISO_ON CAL_ON
+.subckt hemtrip_switch VDD VSS VGND SNS FOOT_ON ISO_ON CAL_ON VBP VBN
 
 * Stacked footer
 XMF1 vgnd_strap foot_gate MID VSS sg13_lv_nmos w=1200u l=0.13u ng=240

@@ -21,7 +21,7 @@ idomain 0 vgnd 32u
 cdomain vgnd 0 200p
 vfoot foot_on 0 0
 viso iso_on 0 {vdd}
-xswitch vdd vss vgnd switch_sns foot_on iso_on cal_on hemtrip_switch
+xswitch vdd vss vgnd switch_sns foot_on iso_on cal_on vbp vbn hemtrip_switch
 vswitch switch_sns sns 0
 
 * Calibration source into SNS through vcalsrc
@@ -36,7 +36,7 @@ bstep stepped hold v = 20m*(v(setting) > @LAST@ - 1)*(v(setting) - @LAST@ + 1)
 vramp x stepped pwl(0 0 2u -0.1 52u 0.1 102u -0.1)
 xcore vdd vss sns x vcasn vbp vbn en cmp hemtrip_core
 ccmp cmp 0 25f
-xdac vdd vss dac_x vbp vcasp vbn trim0 trim1 trim2 trim3 trim4 trim5 code0 code1 code2 code3 code4 hemtrip_dac
+xdac vdd vss dac_x vbp vcasp vbn trim0 trim1 trim2 trim3 trim4 trim5 code0 code1 code2 code3 code4 vcasn hemtrip_dac
 vdac dac_x x 0
 
 .control
