@@ -16,7 +16,7 @@ vrst rst_src 0 pwl(0 0 20u 0 {20u+rise} {vdd} 390u {vdd} {390u+rise} 0 392u 0 {3
 vtest test_src 0 pwl(0 0 40u 0 {40u+rise} {vdd} 100u {vdd} {100u+rise} 0 135u 0 {135u+rise} {vdd}
 + 190.5u {vdd} {190.5u+rise} 0 190.9u 0 {190.9u+rise} {vdd} 470u {vdd} {470u+rise} 0 475u 0 {475u+rise} {vdd})
 
-* Blanking windows; the last falls before the logic can arm
+* Blanking windows; the one at 472 us falls before the logic can arm
 vblank blank_src 0 pwl(0 0
 + 160u 0 {160u+rise} {vdd} 178u {vdd} {178u+rise} 0
 + 205u 0 {205u+rise} {vdd} 215u {vdd} {215u+rise} 0
@@ -25,11 +25,12 @@ vblank blank_src 0 pwl(0 0
 + 290u 0 {290u+rise} {vdd} 300u {vdd} {300u+rise} 0
 + 330u 0 {330u+rise} {vdd} 340u {vdd} {340u+rise} 0
 + 380u 0 {380u+rise} {vdd} 385u {vdd} {385u+rise} 0
-+ 472u 0 {472u+rise} {vdd} 477u {vdd} {477u+rise} 0)
++ 472u 0 {472u+rise} {vdd} 477u {vdd} {477u+rise} 0
++ 496u 0 {496u+rise} {vdd} 500u {vdd} {500u+rise} 0)
 
-* Threshold code 8, then 31 from 240.5 us, 1 from 290.5 us, 8 from 380.5 us
+* Threshold code 8, then 31 from 240.5 us, 1 from 290.5 us, 8 from 380.5 us, 0 from 496.5 us
 vcode4 code4_src 0 pwl(0 0 240.5u 0 {240.5u+rise} {vdd} 290.5u {vdd} {290.5u+rise} 0)
-vcode3 code3_src 0 pwl(0 {vdd} 290.5u {vdd} {290.5u+rise} 0 380.5u 0 {380.5u+rise} {vdd})
+vcode3 code3_src 0 pwl(0 {vdd} 290.5u {vdd} {290.5u+rise} 0 380.5u 0 {380.5u+rise} {vdd} 496.5u {vdd} {496.5u+rise} 0)
 vcode2 code2_src 0 pwl(0 0 240.5u 0 {240.5u+rise} {vdd} 290.5u {vdd} {290.5u+rise} 0)
 vcode1 code1_src 0 pwl(0 0 240.5u 0 {240.5u+rise} {vdd} 290.5u {vdd} {290.5u+rise} 0)
 vcode0 code0_src 0 pwl(0 0 240.5u 0 {240.5u+rise} {vdd} 380.5u {vdd} {380.5u+rise} 0)
@@ -41,10 +42,10 @@ vtrimi2 trimi2_src 0 0
 vtrimi1 trimi1_src 0 0
 vtrimi0 trimi0_src 0 0
 
-* Domain current: 48 uA, 10 mA in normal mode, then 16, 186, 62, 6, 2 and 48 uA
+* Domain current: 48 uA, 10 mA in normal mode, then 16, 186, 62, 6, 2, 48 and 1 uA
 vdomain_current domain_current 0 pwl(0 48u 100u 48u 101u 10m 128u 10m 129u 48u
 + 205.5u 48u 206u 16u 240.5u 16u 241u 186u 262.5u 186u 263u 62u
-+ 290.5u 62u 291u 6u 330.5u 6u 331u 2u 380.5u 2u 381u 48u)
++ 290.5u 62u 291u 6u 330.5u 6u 331u 2u 380.5u 2u 381u 48u 496.5u 48u 497u 1u)
 
 * Sensing at code 1 from the BLANK falls at 300 us and 340 us is quiet, with
 * the logic's outputs held
@@ -61,7 +62,7 @@ vspikes spikes 0 pwl(0 0
 .control
 save v(vdd) v(vgnd) v(iref) v(pass_fail) v(blank) v(cal_done) v(sensing)
 + v(trim_o5) v(trim_o4) v(trim_o3) v(trim_o2) v(trim_o1) v(trim_o0)
-tran 0.1u 495u 0 0.5u
+tran 0.1u 545u 0 0.5u
 
 meas tran supply find v(vdd) at=100u
 let half = supply/2
@@ -133,6 +134,20 @@ meas tran vgnd_early_blank max v(vgnd) from=478u to=495u
 meas tran sensing_early_blank max v(sensing) from=478u to=495u
 let keeps_early_blank = (vgnd_early_blank ge 0.05) or (sensing_early_blank ge half)
 
+* Mode edges while sensing at 48 uA: the TEST glitch at 190.5 us and the RST_N
+* pulse at 390 us close the footer and open the isolating switch together
+meas tran vgnd_before_test find v(vgnd) at=190.4u
+meas tran vgnd_test_edge max v(vgnd) from=190.4u to=191.5u
+meas tran vgnd_before_reset find v(vgnd) at=389.9u
+meas tran vgnd_reset_edge max v(vgnd) from=389.9u to=391u
+let edge_rise_mv = 1000*max(vgnd_test_edge - vgnd_before_test, vgnd_reset_edge - vgnd_before_reset)
+
+* CODE 0 flags 1 uA
+let decision_code0 = -1
+meas tran decision_code0 trig v(blank) val=$&half fall=1 td=499u targ v(pass_fail) val=$&half rise=1 td=499u
+meas tran pass_1u find v(pass_fail) at=544u
+let code0_errors = pass_1u lt half
+
 let errors = calibrates + keeps_test_in_calibration + bypasses + keeps_test_blank_low + blanks
 + + flags_code8 + passes_code8 + flags_code31 + passes_code31 + flags_code1 + passes_code1 + keeps_reset_pulse
 let arming_errors = keeps_test_glitch + keeps_early_blank
@@ -170,6 +185,14 @@ if (decision_code1 gt 0) and (decision_code1 lt 30u)
 else
   echo "decision_code1_us = none"
 end
+if (decision_code0 gt 0) and (decision_code0 lt 45u)
+  let decision_code0_us = decision_code0*1e6
+  print decision_code0_us
+else
+  echo "decision_code0_us = none"
+end
+print edge_rise_mv
 print errors
 print arming_errors
+print code0_errors
 .endc

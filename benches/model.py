@@ -31,12 +31,21 @@ POINT_KEYS = {
 }
 CODES = range(1, 32)
 
+# Codes whose threshold the blocks deck visits with its own VCASN. Each change
+# of code costs an operating point found by gmin stepping, about a second, so
+# the model interpolates between these.
+DOMAIN_CODES = (1, 2, 3, 4, 6, 8, 12, 16, 24, 31)
+
 # DAC settings (code, trim): trim bits alone at code 8, then code bits alone at
-# midscale, then code 31 at X and one step higher for the DAC's conductance
+# midscale, then code 31 at X and one step higher for the DAC's conductance.
+# The domain settings follow, each code at midscale with the domain at its
+# threshold, twice, with X at the reference and one step higher.
 MIDSCALE = 32
 TRIM_SETTINGS = [(8, 0)] + [(8, 1 << bit) for bit in range(model.TRIM_BITS - 1)] + [(8, 63), (8, MIDSCALE)]
 CODE_SETTINGS = [(1 << bit, MIDSCALE) for bit in range(model.CODE_BITS) if 1 << bit != 8]
 SETTINGS = TRIM_SETTINGS + CODE_SETTINGS + [(31, MIDSCALE), (31, MIDSCALE)]
+DOMAIN_SETTINGS = [(code, MIDSCALE) for code in DOMAIN_CODES for _ in range(2)]
+DAC_CURRENT = 32e-6
 PINS = ([(f"code{bit}", 0, bit) for bit in range(model.CODE_BITS)]
         + [(f"trim{bit}", 1, bit) for bit in range(model.TRIM_BITS)])
 
@@ -50,6 +59,26 @@ def setting_sources(settings):
         table = ", ".join(f"{index}, {(setting[field] >> bit) & 1}" for index, setting in enumerate(settings))
         lines.append(f"b{pin} {pin} 0 v = vdd*pwl(v(setting), {table})")
     return "\n".join(lines)
+
+
+def table(points):
+    return ", ".join(f"{index:g}, {value:.6g}" for index, value in points)
+
+
+def step_table():
+    """X's step against the settings index: one step in the last DAC setting and in every second domain setting."""
+    last = len(SETTINGS) - 1
+    points = [(-1, 0), (last - 1, 0), (last, 1), (last + 0.5, 0)]
+    points += [(len(SETTINGS) + index, index % 2) for index in range(len(DOMAIN_SETTINGS))]
+    points.append((len(SETTINGS) + len(DOMAIN_SETTINGS), 0))
+    return table(points)
+
+
+def domain_table():
+    """Domain current against the settings index: the DAC's current in its settings, each code's threshold after."""
+    points = [(0, DAC_CURRENT), (len(SETTINGS) - 1, DAC_CURRENT)]
+    points += [(len(SETTINGS) + index, model.THRESHOLD_STEP * code) for index, (code, _) in enumerate(DOMAIN_SETTINGS)]
+    return table(points)
 
 
 def expand(path, netlist_cells):
@@ -133,15 +162,15 @@ def parameters(found):
     """Model parameters from the points of the blocks deck."""
     reference = select(found, "reference", 1)[0]
     comparator = select(found, "comparator", 1)[0]
-    domain = select(found, "domain", 2 * len(CODES))
+    domain = select(found, "domain", 2 * len(DOMAIN_CODES))
     settings = select(found, "setting", len(SETTINGS))
     calibration = select(found, "calibration", 1)[0]
 
     for index, values in enumerate(settings):
         if round(values["setting_now"]) != index:
             raise ValueError(f"setting {index} came out as {values['setting_now']}")
-    held, stepped = domain[:len(CODES)], domain[len(CODES):]
-    for code, values in zip(CODES, held):
+    held, stepped = domain[0::2], domain[1::2]
+    for code, values in zip(DOMAIN_CODES, held):
         if abs(values["domain"] - model.THRESHOLD_STEP * code) > 1e-12:
             raise ValueError(f"the domain point of code {code} is at {values['domain']} A")
 
@@ -208,7 +237,7 @@ def parameter_lines(values):
     lines.append(f"dac_conductance_ns_per_unit = {1e9 * values.dac_conductance:.5f}")
     errors = model.mirror_errors(values)
     leak = values.sense - values.domain
-    for code, error, current, conductance in zip(CODES, errors, leak, values.copy_conductance):
+    for code, error, current, conductance in zip(DOMAIN_CODES, errors, leak, values.copy_conductance):
         lines.append(f"mirror_error_code_{code}_pct = {100 * error:.4f}")
         lines.append(f"sense_leak_code_{code}_na = {1e9 * current:.4f}")
         lines.append(f"copy_conductance_code_{code}_ns = {1e9 * conductance:.4f}")
@@ -236,14 +265,17 @@ def run(folder, name, text):
 
 
 def main(arguments):
-    """The whole bench, or with the argument 'blocks' the blocks deck and the model alone."""
-    if arguments not in ([], ["blocks"]):
+    """The whole bench, or with the argument 'blocks' the blocks deck and the model alone, or with 'code1'
+    the blocks deck, the model and a whole-sensor trip at code 1."""
+    if arguments not in ([], ["blocks"], ["code1"]):
         raise SystemExit(f"error: unknown arguments {' '.join(arguments)}")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist_path = os.environ["SIGNOFF_NETLIST"]
     netlist = Path(netlist_path).read_text()
-    blocks_fills = {"SETTINGS": setting_sources(SETTINGS), "LAST": len(SETTINGS) - 1,
+    blocks_fills = {"SETTINGS": setting_sources(SETTINGS + DOMAIN_SETTINGS), "LAST": len(SETTINGS) - 1,
+                    "DOMAIN_FIRST": len(SETTINGS), "DOMAIN_LAST": len(SETTINGS) + len(DOMAIN_SETTINGS) - 1,
+                    "STEP_TABLE": step_table(), "DOMAIN_TABLE": domain_table(),
                     "MIDSCALE": SETTINGS.index((8, MIDSCALE)), "REF": inner_node(netlist, "xcore", "comparator", "ref")}
     noise_fills = {"REF": inner_node(netlist, "xsensor.xcore", "comparator", "ref"), "X": "xsensor.x"}
 
@@ -252,7 +284,13 @@ def main(arguments):
         values = parameters(points(blocks_log))
         trim = model.calibrate(values)
         errors = model.code_errors(values)
+        low_errors = model.code_errors(values, model.LOW_CODES)
         model_trip = model.trip_current(8, trim, values)
+        if arguments == ["code1"]:
+            code1_log = run(folder, "trip_code1", deck(DECKS / "trip_code1.sp", header, netlist_path, netlist, {}))
+            transistor_code1 = 1e-6 * figure(code1_log, "trip_ua")
+            transistor_code1_trim = figure(code1_log, "trim_found")
+            model_code1 = model.trip_current(1, trim, values)
         if not arguments:
             noise_log = run(folder, "noise", deck(DECKS / "noise.sp", header, netlist_path, netlist, noise_fills))
             noise_na = noise_figure(points(noise_log))
@@ -264,11 +302,18 @@ def main(arguments):
 
     for line in parameter_lines(values):
         print(line)
-    for code, error in errors.items():
+    for code, error in {**low_errors, **errors}.items():
         print(f"model_error_code_{code}_pct = {error:.4f}")
     print(f"trim_model = {trim}")
     print(f"threshold_model_ua = {1e6 * model_trip:.4f}")
     print(f"code_error_pct = {model.signed_worst(errors.values()):.4f}")
+    print(f"low_code_error_pct = {model.signed_worst(low_errors.values()):.4f}")
+    if arguments == ["code1"]:
+        print(f"trim_transistors = {transistor_code1_trim:.0f}")
+        print(f"threshold_model_code1_ua = {1e6 * model_code1:.4f}")
+        print(f"threshold_transistors_code1_ua = {1e6 * transistor_code1:.4f}")
+        print(f"code1_error_pct = {100 * (transistor_code1 / model.THRESHOLD_STEP - 1):.4f}")
+        print(f"agreement_code1_pct = {agreement(model_code1, transistor_code1):.4f}")
     if arguments:
         return
     print(f"trim_transistors = {transistor_trim:.0f}")

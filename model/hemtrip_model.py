@@ -14,14 +14,16 @@ TRIM_BASE = 0.75
 TRIM_LSB = 1 / 128
 THRESHOLD_STEP = 4e-6
 SWEEP_CODES = range(4, 32)
+LOW_CODES = range(1, 4)
 
 
 @dataclass(frozen=True)
 class Parameters:
     """One corner or mismatch sample. Currents in A, voltages in V, conductances in S.
 
-    The arrays hold one point for each code 1 to 31, taken with the domain at
-    that code's threshold and X held at the comparator's reference. Each trim
+    The arrays hold one point for each code that the blocks were measured at,
+    taken at that code with the domain at its threshold and X held at the
+    comparator's reference. Each trim
     bit's weight is its step in LSB of the drawn law, and each code bit's in
     DAC units at midscale trim. Errors and shifts are fractions.
     """

@@ -152,8 +152,8 @@ def block_log(leak=5e-9, mirror=0.01, unit_gain=1.02, code1=1.01, source=-0.01, 
     iref = 500e-9
     lines = ["Circuit: * model blocks", "point reference", "reference_now = 6.0e-01", "supply_now = 1.2e+00",
              "fall_time = 1.0e-05", "point comparator", "x_rising = 6.03e-01", "x_falling = 5.99e-01"]
-    for held in (0.6, 0.62):
-        for code in range(1, 32):
+    for code in bench.DOMAIN_CODES:
+        for held in (0.6, 0.62):
             domain = 4e-6 * code
             sense = domain + leak
             copy = sense / (32 * (1 + mirror)) + 5e-9 * (held - 0.6)
@@ -184,9 +184,9 @@ def test_parameters_known_answers():
     assert parameters.calibration_leak == pytest.approx(-1e-9)
     assert parameters.dac_calibration_shift == pytest.approx(0.001, abs=1e-9)
     assert parameters.dac_conductance == pytest.approx(0.1e-9, rel=1e-3)
-    assert parameters.copy_conductance == pytest.approx(np.full(31, 5e-9), rel=1e-3)
-    assert model.mirror_errors(parameters) == pytest.approx(np.full(31, 0.01), abs=1e-9)
-    assert parameters.sense - parameters.domain == pytest.approx(np.full(31, 5e-9), abs=1e-14)
+    assert parameters.copy_conductance == pytest.approx(np.full(len(bench.DOMAIN_CODES), 5e-9), rel=1e-3)
+    assert model.mirror_errors(parameters) == pytest.approx(np.full(len(bench.DOMAIN_CODES), 0.01), abs=1e-9)
+    assert parameters.sense - parameters.domain == pytest.approx(np.full(len(bench.DOMAIN_CODES), 5e-9), abs=1e-14)
     trips = (parameters.comparator_reference, parameters.comparator_rising, parameters.comparator_falling)
     assert trips == (0.6, 0.603, 0.599)
 
@@ -197,8 +197,8 @@ def test_parameters_reverse_signs():
     assert parameters.unit_gain == pytest.approx(0.98, rel=1e-9)
     assert parameters.calibration_source_error == pytest.approx(0.01, abs=1e-9)
     assert parameters.dac_calibration_shift == pytest.approx(-0.001, abs=1e-9)
-    assert model.mirror_errors(parameters) == pytest.approx(np.full(31, -0.01), abs=1e-9)
-    assert parameters.sense - parameters.domain == pytest.approx(np.full(31, -5e-9), abs=1e-14)
+    assert model.mirror_errors(parameters) == pytest.approx(np.full(len(bench.DOMAIN_CODES), -0.01), abs=1e-9)
+    assert parameters.sense - parameters.domain == pytest.approx(np.full(len(bench.DOMAIN_CODES), -5e-9), abs=1e-14)
 
 
 def test_parameters_missing_point_fails():

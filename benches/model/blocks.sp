@@ -16,8 +16,12 @@ vpin pin iref 0
 ven en 0 {vdd}
 xbias vdd vss pin en vbp vcasp vbn vcasn hemtrip_bias
 
-* Domain into VGND, then through the isolating switch and vswitch into SNS
-idomain 0 vgnd 32u
+* Domain into VGND through vdomain, then through the isolating switch and
+* vswitch into SNS. 32 uA in the DAC's settings, and each domain setting's
+* threshold at its own code, since VCASN follows the code.
+vscale scale 0 1
+bdomain 0 domain i = v(scale)*pwl(v(setting), @DOMAIN_TABLE@)
+vdomain domain vgnd 0
 cdomain vgnd 0 200p
 vfoot foot_on 0 0
 viso iso_on 0 {vdd}
@@ -29,10 +33,10 @@ vcalon cal_on 0 0
 xcalsrc vdd calsrc_sns vbp vcasp cal_on vss hemtrip_calsrc
 vcalsrc calsrc_sns sns 0
 
-* X held at vhold, one step higher in the last setting, and swept by vramp
-* in the transient; DAC current through vdac
+* X held at vhold, one step higher in the last DAC setting and in every second
+* domain setting, and swept by vramp in the transient; DAC current through vdac
 vhold hold 0 0.6
-bstep stepped hold v = 20m*(v(setting) > @LAST@ - 1)*(v(setting) - @LAST@ + 1)
+bstep stepped hold v = 20m*pwl(v(setting), @STEP_TABLE@)
 vramp x stepped pwl(0 0 2u -0.1 52u 0.1 102u -0.1)
 xcore vdd vss sns x vcasn vbp vbn en cmp hemtrip_core
 ccmp cmp 0 25f
@@ -42,7 +46,6 @@ vdac dac_x x 0
 .control
 * Each analysis prints its points before the next. Values that outlive an
 * analysis live in the const plot. vramp is zero in every DC analysis.
-let step = 20m
 
 * X at the comparator's replica reference, code 8, midscale trim, 32 uA
 alter vsetting dc = @MIDSCALE@
@@ -69,29 +72,24 @@ echo "point comparator"
 print x_rising x_falling
 setplot const
 
-* Copy, sense current and leakage at the domain currents of codes 1 to 31,
-* with X at the reference and one step above
-let held = 0
-while held le 1
-  let hold_now = reference + held*step
-  alter vhold dc = $&hold_now
-  dc idomain 4u 124u 4u
-  let index = 0
-  while index lt length(v(sns))
-    let x_held = v(x)[index]
-    let domain = 4u*(index + 1)
-    let switch = i(vswitch)[index]
-    let calsrc = i(vcalsrc)[index]
-    let copy = i(vdac)[index] - i(vhold)[index]
-    let iref = i(vpin)[index]
-    let sense_voltage = v(sns)[index]
-    echo "point domain"
-    print x_held domain switch calsrc copy iref sense_voltage
-    let index = index + 1
-  end
-  setplot const
-  let held = held + 1
+* Copy, sense current and leakage at the thresholds of the domain codes, each
+* at its own code, with X at the reference and then one step above
+alter vhold dc = $&reference
+dc vsetting @DOMAIN_FIRST@ @DOMAIN_LAST@ 1
+let index = 0
+while index lt length(v(setting))
+  let x_held = v(x)[index]
+  let domain = i(vdomain)[index]
+  let switch = i(vswitch)[index]
+  let calsrc = i(vcalsrc)[index]
+  let copy = i(vdac)[index] - i(vhold)[index]
+  let iref = i(vpin)[index]
+  let sense_voltage = v(sns)[index]
+  echo "point domain"
+  print x_held domain switch calsrc copy iref sense_voltage
+  let index = index + 1
 end
+setplot const
 
 * DAC at each setting, 32 uA in the diode
 alter vhold dc = $&reference
@@ -112,7 +110,7 @@ setplot const
 
 * Calibration: footer on, isolating switch off, source on, domain idle
 alter vsetting dc = @MIDSCALE@
-alter idomain dc = 0
+alter vscale dc = 0
 alter vfoot dc = $&supply
 alter viso dc = 0
 alter vcalon dc = $&supply
