@@ -145,6 +145,22 @@ period clears the arming at once, so the footer opens again only after a new
 BLANK high and fall. A BLANK fall that finds the logic not yet armed starts
 no measurement, and SENSING stays low to tell the tester so.
 
+The flop that starts sensing is clocked by BLANK's fall and samples the armed
+state, which rises at a rising edge of CLK. In the routed logic with the kit's
+Liberty, the armed state reaches that flop 0.34 to 0.84 ns after the CLK edge
+at the pin and BLANK's fall reaches its clock 0.15 to 0.34 ns after the pin
+(fast and slow Liberty), and the flop needs 0.08 to 0.23 ns of setup and -0.03
+to -0.07 ns of hold. A BLANK fall between 0.17 and 0.73 ns after the arming
+edge of CLK may therefore be taken either way or leave the flop metastable for
+a moment. The Liberty gives setup and hold but no resolution time constant, so
+the window is all that the kit's data gives. The tester always gets one of two
+answers, and SENSING shows which. Either SENSING rises and the footer opens,
+and PASS_FAIL is read one decision time later, or SENSING stays low and the
+footer stays on, and BLANK must rise and fall again. A metastable flop holds
+SENSING and the footer gates between the two only until it resolves, which is
+long before any decision time. A tester that moves BLANK on CLK's falling edge
+never meets the window.
+
 Test sequence
 -------------
 

@@ -3,8 +3,9 @@
 * The logic's outputs come from sources, so the kit buffers of hemtrip_analog
 * are left out. Each code and trim pin follows a table of the settings index
 * that benches/model.py writes, so that one DC sweep of the index passes
-* through every setting. Operating points of single settings converged only
-* through gmin stepping, at a second each.
+* through every setting. Most changes of setting need gmin stepping, about a
+* second each, with or without points between settings, so the sweeps take
+* whole steps.
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vsetting setting 0 0
@@ -93,7 +94,7 @@ setplot const
 
 * DAC at each setting, 32 uA in the diode
 alter vhold dc = $&reference
-dc vsetting 0 @LAST@ 0.1
+dc vsetting 0 @LAST@ 1
 let index = 0
 while index lt length(v(setting))
   let setting_now = v(setting)[index]
