@@ -1,4 +1,4 @@
-* open footer current from VGND, MF2 leakage from VDD, isolating switch off-leakage,
+* open footer current from VGND, switch supply while sensing, isolating switch off-leakage,
 * analog part in normal mode
 
 .include ../cells/hemtrip_analog.spice
@@ -12,7 +12,7 @@ vvgnd vgnd 0 {vdd}
 vsns sns 0 {vdd}
 vprobe sns sns_port 0
 
-* sensing, FOOT_ON low and ISO_ON high
+* sensing, FOOT_ON low and ISO_ON high, bias on
 vfoot foot_src 0 0
 rfoot foot_src foot_on 1k
 viso iso_src 0 {vdd}
@@ -21,8 +21,27 @@ vcal cal_src 0 0
 rcal cal_src cal_on 1k
 
 X1 vdd 0 vgnd sns_port foot_on iso_on cal_on vbp vbn hemtrip_switch
-* sense diode stand-in, 0.42 V at 186 uA, ss_cold
-XMLOAD sns sns 0 0 sg13_lv_nmos w=44u l=1u ng=4
+
+* Bias for the switch on its own supply, so vvdd carries the switch alone
+.subckt reference_pin iref vss
+.include reference_sink.spice
+.ends reference_pin
+vbias bias_vdd 0 {vdd}
+vbias_en bias_en_src 0 {vdd}
+rbias_en bias_en_src bias_en 1k
+xreference bias_iref 0 reference_pin
+xbias bias_vdd 0 bias_iref bias_en vbp bias_vcasp vbn bias_vcasn hemtrip_bias
+
+* Sense diode stand-in, M1's 32 units, at the thresholds of codes 1, 8 and 31
+icode1 0 sense1 4u
+XM1A1 sense1_mid sense1 0 0 sg13_lv_nmos w=256u l=4u ng=32
+XM1B1 sense1 sense1 sense1_mid 0 sg13_lv_nmos w=512u l=2u ng=32
+icode8 0 sense8 32u
+XM1A8 sense8_mid sense8 0 0 sg13_lv_nmos w=256u l=4u ng=32
+XM1B8 sense8 sense8 sense8_mid 0 sg13_lv_nmos w=512u l=2u ng=32
+icode31 0 sense31 124u
+XM1A31 sense31_mid sense31 0 0 sg13_lv_nmos w=256u l=4u ng=32
+XM1B31 sense31 sense31 sense31_mid 0 sg13_lv_nmos w=512u l=2u ng=32
 
 * Analog part in normal mode on its own supply: footer on, switch, calibration
 * source and bias off, code 8, midscale trim, VGND held at 0 with the domain idle
@@ -53,26 +72,58 @@ xanalog analog_vdd vss analog_vgnd iref analog_cmp analog_foot_on analog_iso_on 
 canalog_cmp analog_cmp 0 20f
 
 .control
-save i(vvgnd) i(vvdd) i(vprobe) v(vdd) i(vanalog)
+save i(vvgnd) i(vvdd) i(vprobe) v(vdd) i(vanalog) v(sense1) v(sense8) v(sense31)
 * VGND and SNS at VDD
 tran 10n 2u
 meas tran ivgnd avg i(vvgnd) from=1.5u to=2u
 meas tran ianalog avg i(vanalog) from=1.5u to=2u
+meas tran vsense1 avg v(sense1) from=1.5u to=2u
+meas tran vsense8 avg v(sense8) from=1.5u to=2u
+meas tran vsense31 avg v(sense31) from=1.5u to=2u
 let footer = -ivgnd * 1e9
 echo footer_na = $&footer
 let normal_analog = -ianalog * 1e9
 echo normal_analog_na = $&normal_analog
-* VGND and SNS at V_SNS
-alter vvgnd dc=0.3
-alter vsns dc=0.3
+echo vsns_code1_v = $&vsense1
+echo vsns_code8_v = $&vsense8
+echo vsns_code31_v = $&vsense31
+set vsns1 = $&vsense1
+set vsns8 = $&vsense8
+set vsns31 = $&vsense31
+* VGND and SNS at V_SNS of each code, positive when drawn from VGND
+alter vvgnd dc = $vsns1
+alter vsns dc = $vsns1
 tran 10n 2u
-meas tran ivgnd_sns avg i(vvgnd) from=1.5u to=2u
+meas tran ivgnd1 avg i(vvgnd) from=1.5u to=2u
+let sensing1 = -ivgnd1 * 1e9
+echo sensing_code1_na = $&sensing1
+set worst = $&sensing1
+alter vvgnd dc = $vsns31
+alter vsns dc = $vsns31
+tran 10n 2u
+meas tran ivgnd31 avg i(vvgnd) from=1.5u to=2u
+let sensing31 = -ivgnd31 * 1e9
+echo sensing_code31_na = $&sensing31
+let previous = $worst
+if abs(sensing31) > abs(previous)
+  set worst = $&sensing31
+end
+alter vvgnd dc = $vsns8
+alter vsns dc = $vsns8
+tran 10n 2u
+meas tran ivgnd8 avg i(vvgnd) from=1.5u to=2u
 meas tran ivdd avg i(vvdd) from=1.5u to=2u
 meas tran isns avg i(vprobe) from=1.5u to=2u
-* both negative, the switch's gate current feeds VGND and SNS
-let footer_sns = -ivgnd_sns * 1e9
+let sensing8 = -ivgnd8 * 1e9
+echo sensing_code8_na = $&sensing8
+let previous = $worst
+if abs(sensing8) > abs(previous)
+  set worst = $&sensing8
+end
+echo sensing_na = $worst
+* the switch's supply at code 8, MF2's leakage through the guard and the
+* isolating switch's gate current
 let mf2 = -ivdd * 1e9
-echo footer_sns_na = $&footer_sns
 echo mf2_vdd_na = $&mf2
 let sns = isns * 1e9
 echo sns_na = $&sns
