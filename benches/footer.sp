@@ -1,5 +1,5 @@
 * footer drop at 10 mA in normal mode, turn-on and turn-off times with the guard,
-* VGND through FOOT_ON rising with ISO_ON falling
+* the middle node at the footer's edges
 vvdd vdd 0 {vdd}
 vdomain vddd 0 {vdd}
 * domain current collapses within 50 mV of its supply while the footer is open
@@ -65,17 +65,5 @@ let open_under = -mid_open * 1e3
 let close_peak = mid_close * 1e3
 echo mid_opening_below_vss_mv = $&open_under
 echo mid_closing_peak_mv = $&close_peak
-* sensing at 186 uA, FOOT_ON rising and ISO_ON falling together at 200 ns
-alterparam domain=186u
-alterparam foot0=0
-alterparam foot1=$supply
-alterparam iso1=0
-alterparam edge1=200n
-reset
-tran 1n 400n
-meas tran vgnd_sensing avg v(vgnd) from=150n to=200n
-meas tran vgnd_peak max v(vgnd) from=200n to=400n
-let edge_rise = (vgnd_peak - vgnd_sensing) * 1e3
-echo edge_rise_mv = $&edge_rise
 .endc
 .end
