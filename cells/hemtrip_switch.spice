@@ -79,9 +79,10 @@ XMP8S guard_on_stack guard_on_n VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 * weak NMOS, low only once the guard's switches are off, 0.15 um2 as it is on in normal mode
 
 * Isolating switch
-XMI1 VGND iso_gate ISO_MID VSS sg13_lv_nmos w=64u l=0.3u ng=8
-XMI2 ISO_MID iso_gate SNS VSS sg13_lv_nmos w=64u l=0.3u ng=8
-* 22 mV at 186 uA, ss_cold, SNS 0.42 V, 0.3 um clears the short-channel Vt rise
+XMI1 VGND iso_gate ISO_MID VSS sg13_lv_nmos w=48u l=0.2u ng=6
+XMI2 ISO_MID iso_gate SNS VSS sg13_lv_nmos w=48u l=0.2u ng=6
+* 22 mV at 186 uA, ss_cold. Half the gate area of 64/0.3 um, whose tunnelling
+* fed 55 nA into VGND while sensing at ff_hot, code 1.
 XMPI ISO_MID iso_pull_n iso_mid_stack VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMPIS iso_mid_stack iso_pull_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * pulls ISO_MID to VDD in calibration only, since one switch of equal drop leaks 0.1 uA at ff_hot
