@@ -84,13 +84,17 @@ checks: rtl pytest rules logic-netlist
 	bash scripts/signoff_all.sh
 
 # Block testbenches at the crossings of the specification's ranges, and the
-# blocks' mismatch at tt, both outside CI; doc/corners.rst holds their results
+# blocks' mismatch at tt, both outside CI; doc/corners.rst holds their results.
+# The trip testbench runs ten samples at the two cold skewed corners, where a
+# sample of seed 7 once stopped the simulator at the comparator's flip.
 CROSSINGS := signoff/crossings/hemtrip_crossings.toml
 CROSSING_BENCHES := footer leak dac comparator ratios bias calsrc copy_output
 CROSSING_CORNERS := ss_cold,ff_low_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_bcs,ff_wcs
+CROSSING_TRIP_CORNERS := sf_cold,fs_cold
 
 crossings: rtl layout
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out $(BUILD)/crossings
+	signoff sim $(CROSSINGS) trip --corner $(CROSSING_TRIP_CORNERS) --samples 10 --seed 7 -j 2 --out $(BUILD)/crossings_trip
 
 mismatch: rtl layout
 	signoff sim $(CROSSINGS) dac bias calsrc --corner tt --samples 12 --out $(BUILD)/mismatch

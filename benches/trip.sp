@@ -2,6 +2,14 @@
 
 .include sensor_fixture.spice
 
+* Relative tolerance of 5e-4, tighter than the fixture's. At 1e-3 a step that
+* lands where the comparator's first stage starts to flip can leave a point
+* that no later step converges from, and the run stops with 'timestep too
+* small' at whichever node fails last (vgnd, reference_in). That stopped 5 of
+* 20 runs with the schematic core at sf_cold, and a sample with the extracted
+* core there once. It costs about 9 % more time points.
+.option reltol=5e-4
+
 * One transient holds both measurements, since the logic's co-simulation
 * can't be started twice in one ngspice session and a mismatch sample lives
 * only as long as the session. The search comes first, with TEST raised during
