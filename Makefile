@@ -88,7 +88,7 @@ checks: rtl pytest rules logic-netlist
 # The trip testbench runs ten samples at the two cold skewed corners, where a
 # sample of seed 7 once stopped the simulator at the comparator's flip.
 CROSSINGS := signoff/crossings/hemtrip_crossings.toml
-CROSSING_BENCHES := footer leak dac comparator ratios bias calsrc copy_output
+CROSSING_BENCHES := footer leak dac comparator ratios bias calsrc copy_output guard edge
 CROSSING_CORNERS := ss_cold,ff_low_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_bcs,ff_wcs
 CROSSING_TRIP_CORNERS := sf_cold,fs_cold
 
