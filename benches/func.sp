@@ -142,11 +142,14 @@ meas tran vgnd_before_reset find v(vgnd) at=389.9u
 meas tran vgnd_reset_edge max v(vgnd) from=389.9u to=391u
 let edge_rise_mv = 1000*max(vgnd_test_edge - vgnd_before_test, vgnd_reset_edge - vgnd_before_reset)
 
-* CODE 0 flags 1 uA
+* CODE 0 flags 1 uA while sensing. PASS_FAIL may already be high before
+* BLANK falls, since at CODE 0 nothing but leakage sets X, so the decision
+* time is printed only where it rises.
 let decision_code0 = -1
 meas tran decision_code0 trig v(blank) val=$&half fall=1 td=499u targ v(pass_fail) val=$&half rise=1 td=499u
 meas tran pass_1u find v(pass_fail) at=544u
-let code0_errors = pass_1u lt half
+meas tran sensing_1u find v(sensing) at=544u
+let code0_errors = (pass_1u lt half) or (sensing_1u lt half)
 
 let errors = calibrates + keeps_test_in_calibration + bypasses + keeps_test_blank_low + blanks
 + + flags_code8 + passes_code8 + flags_code31 + passes_code31 + flags_code1 + passes_code1 + keeps_reset_pulse
