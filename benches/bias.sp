@@ -13,12 +13,19 @@ vcal cal_src 0 pwl(0 0 80u 0 {80u+rise} {vdd})
 ren en_src en 1k
 rcal cal_src cal_on 1k
 
-* Loads: calibration source, DAC at code 8 and midscale trim, sense mirror, comparator
+* Code 1 in test mode and code 8 in calibration, changed at 70 us with the bias off
+vcode0 code0 0 pwl(0 {vdd} 70u {vdd} {70u+rise} 0)
+vcode3 code3 0 pwl(0 0 70u 0 {70u+rise} {vdd})
+
+* Loads: calibration source, DAC at midscale trim, sense mirror, comparator
 xbias bias_vdd vss iref en vbp vcasp vbn vcasn hemtrip_bias
 xcalsrc vdd sns vbp vcasp cal_on vss hemtrip_calsrc
-xdac vdd vss x vbp vcasp vbn vss vss vss vss vss vdd vss vss vss vdd vss vcasn hemtrip_dac
+xdac vdd vss x vbp vcasp vbn vss vss vss vss vss vdd code0 vss vss code3 vss vcasn hemtrip_dac
 xcore vdd vss sns x vcasn vbp vbn en cmp hemtrip_core
 ccmp cmp 0 20f
+* Hold X, or the comparator flips at some moment in calibration, as X balances
+* the copy against the threshold, and its kick on VBN and VCASP reads as settling.
+vx x 0 {vdd/2}
 
 * A unit on VBP and on VBN with mismatch off, so a mismatch run shows the lines' own spread
 XUNITP unit_p vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 mm_ok=0
@@ -38,7 +45,7 @@ let supply_ua = -1e6*on_current
 print off_na
 print supply_ua
 
-* Lines at rest in test mode
+* Lines at rest in test mode, VCASN at code 1
 meas tran vbp_v find v(vbp) at=59u
 meas tran vcasp_v find v(vcasp) at=59u
 meas tran vbn_v find v(vbn) at=59u

@@ -5,6 +5,9 @@ vvss vss 0 0
 * comparator supply apart, for its current
 vprobe vdd vdd_comparator 0
 .include reference_sink.spice
+* more wiring on the sink's input; with 100 fF this run stopped with 'timestep
+* too small' on that node at the comparator's flips at tt and ss_cold
+creference_in_more reference_in vss 1p
 ven en 0 {vdd}
 xbias vdd 0 iref en vbp vcasp vbn vcasn hemtrip_bias
 xdac vdd 0 x vbp vcasp vbn 0 0 0 0 0 en 0 0 0 en 0 vcasn hemtrip_dac

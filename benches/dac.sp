@@ -1,10 +1,14 @@
-* Hemtrip trim and threshold DAC: trim law, trim steps and code-bit weights
+* Hemtrip trim and threshold DAC: trim law, trim steps, code-bit weights,
+* supply currents and settling after a trim step
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
+* bias and DAC supplies apart, for their currents
+vbias_supply bias_vdd 0 {vdd}
+vdac_supply dac_vdd 0 {vdd}
 .include reference_sink.spice
 ven en 0 {vdd}
-xbias vdd 0 iref en vbp vcasp vbn vcasn hemtrip_bias
+xbias bias_vdd 0 iref en vbp vcasp vbn vcasn hemtrip_bias
 
 * X held at the comparator's trip voltage
 vx vx 0 0.65
@@ -15,12 +19,12 @@ vcode2 code2 0 0
 vcode1 code1 0 0
 vcode0 code0 0 0
 vtrim5 trim5 0 0
-vtrim4 trim4 0 0
+vtrim4 trim4 0 dc 0 pwl(0 0)
 vtrim3 trim3 0 0
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
-xdac vdd 0 x vbp vcasp vbn trim0 trim1 trim2 trim3 trim4 trim5 code0 code1 code2 code3 code4 vcasn hemtrip_dac
+xdac dac_vdd 0 x vbp vcasp vbn trim0 trim1 trim2 trim3 trim4 trim5 code0 code1 code2 code3 code4 vcasn hemtrip_dac
 
 .control
 * The DAC holds no state, so each setting is an operating point. Vectors live
@@ -72,10 +76,17 @@ alter vcode1 dc = $&supply
 alter vcode0 dc = $&supply
 op
 let current_now = -i(vprobe)
+let supply_now = -i(vdac_supply)
+let bias_now = -i(vbias_supply)
 set current_text = "$&current_now"
+set supply_text = "$&supply_now"
+set bias_text = "$&bias_now"
 setplot const
 destroy all
 let unit = $current_text/31
+let dac_code31_ua = 1e6*$supply_text
+let bias_ua = 1e6*$bias_text
+let dac_supplies = vector(5)
 let weights = vector(5)
 let bit = 0
 while bit lt 5
@@ -87,10 +98,13 @@ while bit lt 5
   alter vcode$&bit dc = $&supply
   op
   let current_now = -i(vprobe)
+  let supply_now = -i(vdac_supply)
   set current_text = "$&current_now"
+  set supply_text = "$&supply_now"
   setplot const
   destroy all
   let weights[bit] = 100*($current_text/(unit*2^bit) - 1)
+  let dac_supplies[bit] = 1e6*$supply_text
   let bit = bit + 1
 end
 let code_bit_error_max_pct = vecmax(abs(weights))
@@ -98,5 +112,32 @@ let code8_error_pct = weights[3]
 let code16_error_pct = weights[4]
 let code1_error_pct = weights[0]
 print code1_error_pct code8_error_pct code16_error_pct code_bit_error_max_pct
+let dac_code1_ua = dac_supplies[0]
+let dac_code8_ua = dac_supplies[3]
+print bias_ua dac_code1_ua dac_code8_ua dac_code31_ua
+
+* A 16-LSB trim step at code 8, up from midscale at 10 us and back at 20 us,
+* settled to half a trim step
+alter vcode4 dc = 0
+alter vcode3 dc = $&supply
+let high_time = 10u + 2n
+let low_time = 20u + 2n
+alter @vtrim4[pwl] = [ 0 0 10u 0 $&high_time $&supply 20u $&supply $&low_time 0 ]
+tran 0.01u 30u 0 0.05u
+let threshold = -i(vprobe)
+meas tran high_current avg threshold from=19u to=20u
+meas tran low_current avg threshold from=29u to=30u
+let half_step = 0.5*(currents[63] - currents[0])/63
+let up_error = abs(threshold - high_current)
+let down_error = abs(threshold - low_current)
+meas tran up_settled when up_error=$&half_step cross=last from=10u to=20u
+meas tran down_settled when down_error=$&half_step cross=last from=20u to=30u
+let up_settle_us = 1e6*(up_settled - 10u)
+let down_settle_us = 1e6*(down_settled - 20u)
+let trim_settle_us = up_settle_us
+if down_settle_us gt trim_settle_us
+  let trim_settle_us = down_settle_us
+end
+print up_settle_us down_settle_us trim_settle_us
 .endc
 .end

@@ -5,25 +5,27 @@ XMI1 ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMI2 ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * reference diode
-* Each of the four units is two pairs of 1/4 um fingers in series, so it carries the
-* DAC unit's 125 nA at four times its area. Unit mismatch sets most of the calibration
-* source's error. Cascoded so its V_DS equals the cascoded mirrors' (calibration source, DAC).
-XMR1A VBPM1 VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1  ; unit 1, lower pair
-XMR1B VBPM1 VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1
-XMR1C VBPD VBP VBPM1 VDD sg13_lv_pmos w=1u l=4u ng=1  ; unit 1, upper pair
-XMR1D VBPD VBP VBPM1 VDD sg13_lv_pmos w=1u l=4u ng=1
-XMR2A VBPM2 VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1
-XMR2B VBPM2 VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1
-XMR2C VBPD VBP VBPM2 VDD sg13_lv_pmos w=1u l=4u ng=1
-XMR2D VBPD VBP VBPM2 VDD sg13_lv_pmos w=1u l=4u ng=1
-XMR3A VBPM3 VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1
-XMR3B VBPM3 VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1
-XMR3C VBPD VBP VBPM3 VDD sg13_lv_pmos w=1u l=4u ng=1
-XMR3D VBPD VBP VBPM3 VDD sg13_lv_pmos w=1u l=4u ng=1
-XMR4A VBPM4 VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1
-XMR4B VBPM4 VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1
-XMR4C VBPD VBP VBPM4 VDD sg13_lv_pmos w=1u l=4u ng=1
-XMR4D VBPD VBP VBPM4 VDD sg13_lv_pmos w=1u l=4u ng=1
+* Four units, each four 0.5/2 um fingers in parallel four times in series: the DAC
+* unit's 125 nA at sixteen fingers' area. The calibration source and the DAC's trim
+* base are built from the same finger, so both track IREF over corners. Unit
+* mismatch sets most of the calibration source's error.
+* Cascoded so its V_DS equals the cascoded mirrors' (calibration source, DAC).
+XMR1A VBPM1A VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=4  ; unit 1, four in series
+XMR1B VBPM1B VBP VBPM1A VDD sg13_lv_pmos w=2u l=2u ng=4
+XMR1C VBPM1C VBP VBPM1B VDD sg13_lv_pmos w=2u l=2u ng=4
+XMR1D VBPD VBP VBPM1C VDD sg13_lv_pmos w=2u l=2u ng=4
+XMR2A VBPM2A VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=4  ; unit 2, four in series
+XMR2B VBPM2B VBP VBPM2A VDD sg13_lv_pmos w=2u l=2u ng=4
+XMR2C VBPM2C VBP VBPM2B VDD sg13_lv_pmos w=2u l=2u ng=4
+XMR2D VBPD VBP VBPM2C VDD sg13_lv_pmos w=2u l=2u ng=4
+XMR3A VBPM3A VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=4  ; unit 3, four in series
+XMR3B VBPM3B VBP VBPM3A VDD sg13_lv_pmos w=2u l=2u ng=4
+XMR3C VBPM3C VBP VBPM3B VDD sg13_lv_pmos w=2u l=2u ng=4
+XMR3D VBPD VBP VBPM3C VDD sg13_lv_pmos w=2u l=2u ng=4
+XMR4A VBPM4A VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=4  ; unit 4, four in series
+XMR4B VBPM4B VBP VBPM4A VDD sg13_lv_pmos w=2u l=2u ng=4
+XMR4C VBPM4C VBP VBPM4B VDD sg13_lv_pmos w=2u l=2u ng=4
+XMR4D VBPD VBP VBPM4C VDD sg13_lv_pmos w=2u l=2u ng=4
 XMRC VBP VCASP VBPD VDD sg13_lv_pmos w=2u l=0.5u ng=2  ; 250 nA a finger, as every cascode on VCASP
 
 * reference switch
@@ -42,14 +44,8 @@ XMCN2 VCASP VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1  ; second unit, 250 nA speed
 XMCP VCASP VCASP VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1  ; mirror V_DS near 0.3 V, where a unit's current moves 0.01 %/mV
 XMCU VCASP EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1  ; off pull-up
 
-* VCASN
-* A replica of the copy's cascode over an eighth of a sense unit, both at the
-* current density of the code-8 trip, puts COPY at V_SNS there at every corner
-* and temperature, so the mirror's ratio holds as the chip warms.
-XMNP VCASN VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1  ; DAC unit, 125 nA
-XMNC VCASN VCASN REP VSS sg13_lv_nmos w=2u l=1u ng=1  ; an eighth of the copy cascode at 62.5 nA/um
-XMNRB REP REP REPM VSS sg13_lv_nmos w=2u l=2u ng=1  ; an eighth of a sense unit, REP at V_SNS of the code-8 trip
-XMNRA REPM REP VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+* VCASN off
+* hemtrip_dac makes VCASN from a replica at the threshold's current
 XMND VCASN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1  ; off pull-down
 
 * bias line wires to the calibration source, DAC and comparator, estimates

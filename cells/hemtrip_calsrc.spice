@@ -18,10 +18,10 @@ XMKP VCASP CALB K VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMKU K CAL_ON VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1  ; off pull-up
 
 * mirror, 64 x IREF
-* 256 single 1/4 um units, the W/L of the reference's composite units at a
-* quarter of the area. The reference's four units set the mismatch, and a
-* fourfold gate here made VBP settle in 30 us in calibration.
-XM S G VDD VDD sg13_lv_pmos w=256u l=4u ng=256  ; 32 uA
+* 256 single 0.5/2 um fingers, the reference's finger and the W/L of its
+* composite units at a sixteenth of a unit's area. The reference's four units
+* set the mismatch. 1/4 um fingers held VBP for 9.6 us in calibration.
+XM S G VDD VDD sg13_lv_pmos w=128u l=2u ng=256  ; 32 uA, 256 um2 of gate
 XMC D K S VDD sg13_lv_pmos w=128u l=0.5u ng=128  ; 250 nA a finger, as the reference cascode
 
 * off switch

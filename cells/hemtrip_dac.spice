@@ -26,9 +26,14 @@ XICODE3N CODE3B CODE3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XICODE4P CODE4B CODE4 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XICODE4N CODE4B CODE4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * trim base, 96 LSB, s(0) 0.75
-XTB1 SUM VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1  ; unit, 64 LSB
-XTB2 B1 VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1  ; two units in series, 32 LSB
-XTB3 SUM VBP B1 VDD sg13_lv_pmos w=1u l=4u ng=1
+* Units of 0.5/2 um fingers, two in parallel twice in series, as the reference's,
+* so that three quarters of the midscale current track IREF over corners.
+XTB1A B1 VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=2  ; unit, 64 LSB
+XTB1B SUM VBP B1 VDD sg13_lv_pmos w=1u l=2u ng=2
+XTB2A B2 VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=2  ; two units in series, 32 LSB
+XTB2B B3 VBP B2 VDD sg13_lv_pmos w=1u l=2u ng=2
+XTB2C B4 VBP B3 VDD sg13_lv_pmos w=1u l=2u ng=2
+XTB2D SUM VBP B4 VDD sg13_lv_pmos w=1u l=2u ng=2
 * trim ladder, M-2M of units
 * one composite unit from VDD, split in halves at each node, exact for matched units
 * Bits 5 and 4 build each unit from nine: three in series of three 1 um
@@ -129,4 +134,43 @@ XG4P VCASP CODE4B CG4 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XG4U CG4 CODE4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  ; off pull-up
 * master gate line across the threshold units, estimate
 XCVBT VBT VSS cparasitic c=20f
+
+* replica master, 1:1 with the sum
+* Its own line keeps the replica's 124 um2 of gate off VBT.
+XNR NR NS VSS VSS sg13_lv_nmos w=2u l=4u ng=2  ; 2 units, 1:1 with the sum
+XNRT VBR SUM NR VSS sg13_lv_nmos w=2u l=4u ng=2
+XMR RA VBR VDD VDD sg13_lv_pmos w=2u l=4u ng=2  ; 2 units, as the threshold master
+XMRC VBR VCASP RA VDD sg13_lv_pmos w=2u l=1u ng=2
+
+* replica units, 125 nA x max(CODE, 1), built as the threshold bits
+XRU0 R0 VBR VDD VDD sg13_lv_pmos w=1u l=4u ng=1
+XRC0 VCASN RG0 R0 VDD sg13_lv_pmos w=1u l=1u ng=1
+XRU1 R1 VBR VDD VDD sg13_lv_pmos w=2u l=4u ng=2
+XRC1 VCASN CG1 R1 VDD sg13_lv_pmos w=2u l=1u ng=2  ; shares the threshold bit's gate
+XRU2 R2 VBR VDD VDD sg13_lv_pmos w=4u l=4u ng=4
+XRC2 VCASN CG2 R2 VDD sg13_lv_pmos w=4u l=1u ng=4
+XRU3 R3 VBR VDD VDD sg13_lv_pmos w=8u l=4u ng=8
+XRC3 VCASN CG3 R3 VDD sg13_lv_pmos w=8u l=1u ng=8
+XRU4 R4 VBR VDD VDD sg13_lv_pmos w=16u l=4u ng=16
+XRC4 VCASN CG4 R4 VDD sg13_lv_pmos w=16u l=1u ng=16
+
+* replica bit 0 gate, on at CODE0 and at CODE 0
+* keeps the copy's cascode biased when no threshold unit is on
+XRG0N VCASP CODE0 RG0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XRZ1 RG0 CODE1B RZ1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  ; to VCASP while the upper bits are low
+XRZ2 RZ1 CODE2B RZ2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XRZ3 RZ2 CODE3B RZ3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XRZ4 RZ3 CODE4B VCASP VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XRU0A RU CODE0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  ; off pull-up, CODE0 low and an upper bit high
+XRU0B RG0 CODE1B RU VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XRU0C RG0 CODE2B RU VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XRU0D RG0 CODE3B RU VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XRU0E RG0 CODE4B RU VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* replica of one sense unit under one copy cascode
+* Carries the copy's current at the threshold, so VCASN puts COPY at the
+* V_SNS of the threshold at every code and corner.
+XRN VCASN VCASN REP VSS sg13_lv_nmos w=16u l=1u ng=2  ; the copy cascode
+XRSB REP REP REPM VSS sg13_lv_nmos w=16u l=2u ng=1  ; one sense unit
+XRSA REPM REP VSS VSS sg13_lv_nmos w=8u l=4u ng=1
 .ends hemtrip_dac
