@@ -5,9 +5,13 @@ vvss vss 0 0
 * comparator supply apart, for its current
 vprobe vdd vdd_comparator 0
 .include reference_sink.spice
-* more wiring on the sink's input; with 100 fF this run stopped with 'timestep
-* too small' on that node at the comparator's flips at tt and ss_cold
+* more wiring on the sink's nodes; with gate capacitance and 100 fF alone this run
+* stopped with 'timestep too small' on the input at the comparator's flips at tt,
+* ss_cold and sf_cold
 creference_in_more reference_in vss 1p
+creference_x_more reference_x vss 1p
+creference_y_more reference_y vss 1p
+creference_cascode_more reference_cascode vss 1p
 ven en 0 {vdd}
 xbias vdd 0 iref en vbp vcasp vbn vcasn hemtrip_bias
 xdac vdd 0 x vbp vcasp vbn 0 0 0 0 0 en 0 0 0 en 0 vcasn hemtrip_dac
@@ -23,7 +27,9 @@ isns 0 sns pwl(0 27.2u 20u 27.2u 4820u 36.8u 4840u 36.8u 9640u 27.2u
 
 .control
 save v(cmp) i(vprobe) v(vdd)
-tran 0.1u 9720u 0 0.5u
+* steps of 0.2 us at most; with 0.5 us the run stopped with 'timestep too small'
+* as X neared the trip at ff_cold
+tran 0.1u 9720u 0 0.2u
 meas tran supply find v(vdd) at=10u
 let half = supply/2
 meas tran up_time when v(cmp)=$&half rise=1 td=20u

@@ -1,5 +1,6 @@
 * Hemtrip ratios behind the code-8 threshold, for their drift with temperature,
 * and the copy's ratio at the thresholds of other codes
+* Inner nets are probed by their extracted names (xmirror_copy).
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
@@ -66,6 +67,7 @@ let codes[6] = 31
 let errors = vector(7)
 let senses = vector(7)
 let cascodes = vector(7)
+let drains = vector(7)
 let index = 0
 while index lt 7
   let code = codes[index]
@@ -81,13 +83,16 @@ while index lt 7
   let error_now = 100*((i(vswitch) + i(vsource))/(-32*i(vcopy)) - 1)
   let sns_now = v(sns)
   let vcasn_now = v(vcasn)
+  let drain_now = v(xcore.xmirror_copy) - v(sns)
   set error_text = "$&error_now"
   set sns_text = "$&sns_now"
   set vcasn_text = "$&vcasn_now"
+  set drain_text = "$&drain_now"
   setplot const
   let errors[index] = $error_text
   let senses[index] = $sns_text
   let cascodes[index] = $vcasn_text
+  let drains[index] = $drain_text
   let index = index + 1
 end
 let mirror_error_code1_pct = errors[0]
@@ -104,6 +109,11 @@ let vcasn_code8_v = cascodes[4]
 let vcasn_code31_v = cascodes[6]
 print mirror_error_code1_pct mirror_error_code2_pct mirror_error_code3_pct mirror_error_code4_pct
 print mirror_error_code8_pct mirror_error_code16_pct mirror_error_code31_pct
+* copy's drain against SNS
+let copy_drain_code1_mv = 1e3*drains[0]
+let copy_drain_code8_mv = 1e3*drains[4]
+let copy_drain_code31_mv = 1e3*drains[6]
 print sns_code1_v sns_code31_v vcasn_code1_v vcasn_code8_v vcasn_code31_v
+print copy_drain_code1_mv copy_drain_code8_mv copy_drain_code31_mv
 .endc
 .end
