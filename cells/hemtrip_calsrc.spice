@@ -18,10 +18,11 @@ XMKP VCASP CALB K VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMKU K CAL_ON VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1  ; off pull-up
 
 * mirror, 64 x IREF
-* 256 single 0.5/2 um fingers, the reference's finger and the W/L of its
-* composite units at a sixteenth of a unit's area. The reference's four units
-* set the mismatch. 1/4 um fingers held VBP for 9.6 us in calibration.
-XM S G VDD VDD sg13_lv_pmos w=128u l=2u ng=256  ; 32 uA, 256 um2 of gate
+* Single 0.5/2 um fingers, the reference's finger, a quarter of the gate of
+* 1/4 um fingers, which held VBP for up to 9.6 us in calibration. The
+* reference's four units set the mismatch. 255 fingers, not 256: a single
+* finger carries 0.4 % more than the reference's stacked ones.
+XM S G VDD VDD sg13_lv_pmos w=127.5u l=2u ng=255  ; 32 uA, 255 um2 of gate
 XMC D K S VDD sg13_lv_pmos w=128u l=0.5u ng=128  ; 250 nA a finger, as the reference cascode
 
 * off switch
