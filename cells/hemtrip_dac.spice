@@ -140,11 +140,11 @@ XCVBT VBT VSS cparasitic c=20f
 XNR NR NS VSS VSS sg13_lv_nmos w=2u l=4u ng=2  ; 2 units, 1:1 with the sum
 XNRT VBR SUM NR VSS sg13_lv_nmos w=2u l=4u ng=2
 XMR RA VBR VDD VDD sg13_lv_pmos w=2u l=4u ng=2  ; 2 units, as the threshold master
-XMRC VBR VCASP RA VDD sg13_lv_pmos w=2u l=1u ng=2
+XMRC VBR VCASP RA VDD sg13_lv_pmos w=2u l=1u ng=2  ; as the threshold master's cascode
 
 * replica units, 125 nA x max(CODE, 1), built as the threshold bits
-XRU0 R0 VBR VDD VDD sg13_lv_pmos w=1u l=4u ng=1
-XRC0 VCASN RG0 R0 VDD sg13_lv_pmos w=1u l=1u ng=1
+XRU0 R0 VBR VDD VDD sg13_lv_pmos w=1u l=4u ng=1  ; one unit, also at CODE 0
+XRC0 VCASN RG0 R0 VDD sg13_lv_pmos w=1u l=1u ng=1  ; 125 nA a 1 um finger, as the threshold cascodes
 XRU1 R1 VBR VDD VDD sg13_lv_pmos w=2u l=4u ng=2
 XRC1 VCASN CG1 R1 VDD sg13_lv_pmos w=2u l=1u ng=2  ; shares the threshold bit's gate
 XRU2 R2 VBR VDD VDD sg13_lv_pmos w=4u l=4u ng=4
@@ -168,8 +168,10 @@ XRU0D RG0 CODE3B RU VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XRU0E RG0 CODE4B RU VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * replica of one sense unit under one copy cascode
-* Carries the copy's current at the threshold, so VCASN puts COPY at the
-* V_SNS of the threshold at every code and corner.
+* Carries the copy's current at the threshold, so VCASN puts COPY near the V_SNS
+* of the threshold at every code. The copy's cascode sits at 0.5 V more V_DS than
+* this diode-connected one and needs less V_GS, so COPY still lies 13 mV above
+* V_SNS at code 1 at tt and 23 mV at ff_hot.
 XRN VCASN VCASN REP VSS sg13_lv_nmos w=16u l=1u ng=2  ; the copy cascode
 XRSB REP REP REPM VSS sg13_lv_nmos w=16u l=2u ng=1  ; one sense unit
 XRSA REPM REP VSS VSS sg13_lv_nmos w=8u l=4u ng=1
