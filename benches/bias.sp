@@ -20,7 +20,7 @@ vcode3 code3 0 pwl(0 0 70u 0 {70u+rise} {vdd})
 * Loads: calibration source, DAC at midscale trim, sense mirror, comparator
 xbias bias_vdd vss iref en vbp vcasp vbn vcasn hemtrip_bias
 xcalsrc vdd sns vbp vcasp cal_on vss hemtrip_calsrc
-xdac vdd vss x vbp vcasp vbn vss vss vss vss vss vdd code0 vss vss code3 vss vcasn hemtrip_dac
+xdac vdd vss x vbp vcasp vbn vss vss vss vss vss vdd code0 vss vss code3 vss vcasn en hemtrip_dac
 xcore vdd vss sns x vcasn vbp vbn en cmp hemtrip_core
 ccmp cmp 0 20f
 * Hold X, or the comparator flips at some moment in calibration, as X balances

@@ -14,7 +14,7 @@ vprobe sns_out sns 0
 xcore vdd vss sns x vcasn vbp vbn en cmp hemtrip_core
 vx x 0 {vdd/2}
 * DAC at code 8 and midscale trim for VCASN, its threshold into its own X
-xdac vdd vss dac_x vbp vcasp vbn vss vss vss vss vss vdd vss vss vss vdd vss vcasn hemtrip_dac
+xdac vdd vss dac_x vbp vcasp vbn vss vss vss vss vss vdd vss vss vss vdd vss vcasn en hemtrip_dac
 vdac_x dac_x 0 {vdd/2}
 
 * Off with 32 uA of domain current in the diode, then on alone from 20 us

@@ -14,7 +14,7 @@ creference_y_more reference_y vss 1p
 creference_cascode_more reference_cascode vss 1p
 ven en 0 {vdd}
 xbias vdd 0 iref en vbp vcasp vbn vcasn hemtrip_bias
-xdac vdd 0 x vbp vcasp vbn 0 0 0 0 0 en 0 0 0 en 0 vcasn hemtrip_dac
+xdac vdd 0 x vbp vcasp vbn 0 0 0 0 0 en 0 0 0 en 0 vcasn en hemtrip_dac
 xcore vdd_comparator 0 sns x vcasn vbp vbn en cmp hemtrip_core
 * PASS_FAIL pin and a buf_1 input
 ccmp cmp 0 25f

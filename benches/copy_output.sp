@@ -16,7 +16,7 @@ vcode3 code3 0 {vdd}
 vcode2 code2 0 0
 vcode1 code1 0 0
 vcode0 code0 0 0
-xdac vdd vss dac_x vbp vcasp vbn vss vss vss vss vss vdd code0 code1 code2 code3 code4 vcasn hemtrip_dac
+xdac vdd vss dac_x vbp vcasp vbn vss vss vss vss vss vdd code0 code1 code2 code3 code4 vcasn en hemtrip_dac
 vdac_x dac_x 0 {vdd/2}
 
 * 32 uA into the sense diode for 1 uA of copy at code 8, then 192 uA for 6 uA at code 31

@@ -24,7 +24,7 @@ vtrim3 trim3 0 0
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
-xdac dac_vdd 0 x vbp vcasp vbn trim0 trim1 trim2 trim3 trim4 trim5 code0 code1 code2 code3 code4 vcasn hemtrip_dac
+xdac dac_vdd 0 x vbp vcasp vbn trim0 trim1 trim2 trim3 trim4 trim5 code0 code1 code2 code3 code4 vcasn en hemtrip_dac
 
 .control
 * The DAC holds no state, so each setting is an operating point. Vectors live

@@ -34,7 +34,7 @@ vtrim0 trim0 0 0
 xswitch vdd vss vgnd sns foot_on iso_on cal_on vbp vbn hemtrip_switch
 xbias vdd vss iref en vbp vcasp vbn vcasn hemtrip_bias
 xcalsrc vdd sns vbp vcasp cal_on vss hemtrip_calsrc
-xdac vdd vss x vbp vcasp vbn trim0 trim1 trim2 trim3 trim4 trim5 vss vss vss code3 vss vcasn hemtrip_dac
+xdac vdd vss x vbp vcasp vbn trim0 trim1 trim2 trim3 trim4 trim5 vss vss vss code3 vss vcasn en hemtrip_dac
 xcore vdd vss sns x vcasn vbp vbn en cmp hemtrip_core
 
 .control

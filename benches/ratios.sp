@@ -28,7 +28,7 @@ vcode3 code3 0 {vdd}
 vcode2 code2 0 0
 vcode1 code1 0 0
 vcode0 code0 0 0
-xdac vdd 0 x_dac vbp vcasp vbn 0 0 0 0 0 en code0 code1 code2 code3 code4 vcasn hemtrip_dac
+xdac vdd 0 x_dac vbp vcasp vbn 0 0 0 0 0 en code0 code1 code2 code3 code4 vcasn en hemtrip_dac
 vdac vdd_x x_dac 0
 vx vdd_x 0 0.65
 

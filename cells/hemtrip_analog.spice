@@ -27,7 +27,7 @@ xswitch VDD VSS VGND SNS foot_b iso_b cal_b VBP VBN hemtrip_switch
 xbias VDD VSS IREF en_b VBP VCASP VBN VCASN hemtrip_bias
 xcalsrc VDD SNS VBP VCASP cal_b VSS hemtrip_calsrc
 xdac VDD VSS X VBP VCASP VBN trim0_b trim1_b trim2_b trim3_b trim4_b trim5_b
-+ code0_b code1_b code2_b code3_b code4_b VCASN hemtrip_dac
++ code0_b code1_b code2_b code3_b code4_b VCASN en_b hemtrip_dac
 xcore VDD VSS SNS X VCASN VBP VBN en_b CMP hemtrip_core
 
 * Wires between the blocks, estimates; the core's own come from its extraction

@@ -1,7 +1,7 @@
 * Hemtrip trim and threshold DAC
 * Each threshold bit's units are one device: its error is the sum of the
 * units', which the kit draws from the total area alike.
-.subckt hemtrip_dac VDD VSS X VBP VCASP VBN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CODE0 CODE1 CODE2 CODE3 CODE4 VCASN
+.subckt hemtrip_dac VDD VSS X VBP VCASP VBN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CODE0 CODE1 CODE2 CODE3 CODE4 VCASN EN
 * input complements
 XITRIM0P TRIM0B TRIM0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XITRIM0N TRIM0B TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -141,6 +141,7 @@ XNR NR NS VSS VSS sg13_lv_nmos w=2u l=4u ng=2  ; 2 units, 1:1 with the sum
 XNRT VBR SUM NR VSS sg13_lv_nmos w=2u l=4u ng=2
 XMR RA VBR VDD VDD sg13_lv_pmos w=2u l=4u ng=2  ; 2 units, as the threshold master
 XMRC VBR VCASP RA VDD sg13_lv_pmos w=2u l=1u ng=2  ; as the threshold master's cascode
+XMRU VBR EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1  ; off pull-up, holds the replica units off in normal mode
 
 * replica units, 125 nA x max(CODE, 1), built as the threshold bits
 XRU0 R0 VBR VDD VDD sg13_lv_pmos w=1u l=4u ng=1  ; one unit, also at CODE 0

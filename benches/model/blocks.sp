@@ -41,7 +41,7 @@ bstep stepped hold v = 20m*pwl(v(setting), @STEP_TABLE@)
 vramp x stepped pwl(0 0 2u -0.1 52u 0.1 102u -0.1)
 xcore vdd vss sns x vcasn vbp vbn en cmp hemtrip_core
 ccmp cmp 0 25f
-xdac vdd vss dac_x vbp vcasp vbn trim0 trim1 trim2 trim3 trim4 trim5 code0 code1 code2 code3 code4 vcasn hemtrip_dac
+xdac vdd vss dac_x vbp vcasp vbn trim0 trim1 trim2 trim3 trim4 trim5 code0 code1 code2 code3 code4 vcasn en hemtrip_dac
 vdac dac_x x 0
 
 .control
