@@ -40,8 +40,10 @@ vblank blank_src 0 pwl(0 0 70u 0 {70u+rise} {vdd} 79u {vdd} {79u+rise} 0
 vdomain_current domain_current 0 pwl(0 0 70u 0 71u 28.8u 89u 28.8u 279u 35.2u 284u 35.2u 285u 0
 + 304u 0 305u 25.6u 325u 25.6u 525u 38.4u)
 
-* Sensing from each BLANK fall is a quiet window, with the logic's outputs held
-.param quiet_first_start=80 quiet_first_end=283 quiet_second_start=316
+* Quiet windows, with the logic's outputs held: the bias wait after calibration
+* until BLANK rises, sensing from each BLANK fall, and the bias wait of the reload
+.param quiet_first_start=63 quiet_first_end=69 quiet_second_start=80 quiet_second_end=283
++ quiet_third_start=296 quiet_third_end=314 quiet_fourth_start=316
 
 .control
 save v(vdd) v(pass_fail) v(iref)
