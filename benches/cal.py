@@ -28,6 +28,10 @@ SAMPLE = 15.5e-6
 RISE = 2e-9
 # Codes each side of the searched one; the check needs the edge within one
 WINDOW = 2
+# The logic loads the first code about 72.5 us; the fixture takes four quiet
+# windows, each ending a clock period before TRIM_I next changes
+QUIET_FIRST = 74e-6
+QUIET_WINDOWS = ("first", "second", "third", "fourth")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector", re.I | re.M)
@@ -93,10 +97,21 @@ def decisions(log, count):
     return wins
 
 
+def quiet_windows(count):
+    """Quiet windows in clock periods over the first codes of a scan, clear of every TRIM_I edge."""
+    windows = []
+    for index, name in zip(range(count), QUIET_WINDOWS):
+        start = QUIET_FIRST if index == 0 else FIRST + STEP * index + 1e-6
+        end = FIRST + STEP * (index + 1) - 1e-6
+        windows.append(f"quiet_{name}_start={round(start * 1e6)} quiet_{name}_end={round(end * 1e6)}")
+    return ".param " + " ".join(windows)
+
+
 def scan_fills(codes):
     stop = FIRST + STEP * len(codes)
     return {"TRIM_SOURCES": trim_sources(codes), "COUNT": len(codes), "FIRST": f"{FIRST:.9g}",
-            "STEP": f"{STEP:.9g}", "SAMPLE": f"{SAMPLE:.9g}", "STOP": f"{stop:.9g}"}
+            "STEP": f"{STEP:.9g}", "SAMPLE": f"{SAMPLE:.9g}", "STOP": f"{stop:.9g}",
+            "QUIET": quiet_windows(len(codes))}
 
 
 def run(folder, name, text):

@@ -19,6 +19,9 @@ vtest test_src 0 0
 vblank blank_src 0 0
 vdomain_current domain_current 0 48u
 
+* The first codes' steps are quiet windows, with the logic's outputs held
+@QUIET@
+
 .control
 save v(vdd) v(pass_fail)
 tran 0.1u @STOP@ 0 0.5u

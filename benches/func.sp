@@ -47,9 +47,10 @@ vdomain_current domain_current 0 pwl(0 48u 100u 48u 101u 10m 128u 10m 129u 48u
 + 205.5u 48u 206u 16u 240.5u 16u 241u 186u 262.5u 186u 263u 62u
 + 290.5u 62u 291u 6u 330.5u 6u 331u 2u 380.5u 2u 381u 48u 496.5u 48u 497u 1u)
 
-* Sensing at code 1 from the BLANK falls at 300 us and 340 us is quiet, with
-* the logic's outputs held
+* Sensing at code 1 from the BLANK falls at 300 us and 340 us and at CODE 0
+* from 500 us is quiet, with the logic's outputs held
 .param quiet_first_start=301 quiet_first_end=329 quiet_second_start=341 quiet_second_end=379
++ quiet_third_start=501 quiet_third_end=544
 
 * Switching spikes of 5 mA and 2 ns, in normal mode and while blanked
 bspikes vddd vgnd i = v(spikes) * min(1, max(0, (v(vddd) - v(vgnd)) / 50m))

@@ -96,3 +96,21 @@ def test_scan_deck_is_filled(tmp_path):
     assert "while index lt 3" in text
     assert f"tran 0.1u {cal.FIRST + 3 * cal.STEP:.9g} 0 0.5u" in text
     assert str(ROOT / "build" / "rtl" / "hemtrip_ctrl.vvp") in text
+
+
+def test_quiet_windows_known_answer():
+    assert cal.quiet_windows(5) == (".param quiet_first_start=74 quiet_first_end=95 quiet_second_start=97 "
+                                    "quiet_second_end=111 quiet_third_start=113 quiet_third_end=127 "
+                                    "quiet_fourth_start=129 quiet_fourth_end=143")
+
+
+@pytest.mark.parametrize("count", [1, 3, 5, 64])
+def test_quiet_windows_clear_of_trim_edges(count):
+    values = dict(item.split("=") for item in cal.quiet_windows(count).split()[1:])
+    windows = [(int(values[f"quiet_{name}_start"]), int(values[f"quiet_{name}_end"]))
+               for name in cal.QUIET_WINDOWS if f"quiet_{name}_start" in values]
+    assert len(windows) == min(count, 4)
+    edges = [round((cal.FIRST + cal.STEP * index) * 1e6, 6) for index in range(1, count + 1)]
+    for start, end in windows:
+        assert start < end
+        assert not any(start - 1 < edge < end + 1 for edge in edges)
