@@ -6,12 +6,12 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 isense 0 sns 32u
 
-* VCASN as hemtrip_bias makes it, 125 nA into a replica of the copy's cascode
-* over an eighth of a sense unit
-ivcasn vdd vcasn 125n
-xnc vcasn vcasn rep vss sg13_lv_nmos w=2u l=1u ng=1
-xnrb rep rep repm vss sg13_lv_nmos w=2u l=2u ng=1
-xnra repm rep vss vss sg13_lv_nmos w=1u l=4u ng=1
+* VCASN as hemtrip_dac makes it at code 8, 1 uA into a replica of the copy's
+* cascode over one sense unit
+ivcasn vdd vcasn 1u
+xnc vcasn vcasn rep vss sg13_lv_nmos w=16u l=1u ng=2
+xnrb rep rep repm vss sg13_lv_nmos w=16u l=2u ng=1
+xnra repm rep vss vss sg13_lv_nmos w=8u l=4u ng=1
 
 * VBN from the bias block's NMOS unit diode at 125 nA
 ibn vdd vbn 125n

@@ -201,3 +201,147 @@ tt. Each fault below has a run that shows it mended.
      - No row is missed, since the specification sets 200 pF. The datasheet
        will give the decision time against code and capacitance.
      - not built yet, listed in signoff/pending under datasheet
+
+Review of the whole sensor
+--------------------------
+
+The whole sensor was reviewed again once the model, the logic and the
+datasheet existed, from a clean-clone CI run, the func waveforms at tt, the
+routed logic's current and runs outside the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - With the middle node at VDD the open footer's upper device has 1.1 V of
+       V_DS and feeds 62 nA into VGND at code 8 and 300 nA at code 1 at
+       ff_hot, which calibration never sees.
+     - serious
+     - A guard, a PMOS-input amplifier with an NMOS follower, holds the middle
+       node within 7.4 mV of VGND while sensing, so MF2's leakage comes from
+       VDD. The isolating switch, whose gate current was then most of what
+       reached VGND, has half its gate area.
+     - leak at ff_hot at the V_SNS of codes 1, 8 and 31 (row
+       sensing_leakage), guard's phase margin at every corner (row
+       guard_phase_margin), footer at ss_hot
+   * - G2
+     - VCASN was set for the code-8 density, so at ff_hot the copy read 2.6 %
+       low at code 31 and, with V_SNS at 75 mV at code 1, high at the low
+       codes. The model's sweep reached +4.27 %, and a whole-sensor trip at
+       code 1 read 19.6 % low.
+     - serious
+     - VCASN comes from a replica of one sense unit under one copy cascode,
+       fed with 125 nA x max(CODE, 1) at the trimmed unit current by the
+       DAC, so the copy's drain follows V_SNS at every code.
+     - model at every corner (rows code_sweep_model and low_code_model),
+       whole-sensor trip at code 1 at ff_hot (rows code1_trip and
+       model_agreement_code1), ratios at the crossings
+   * - G3
+     - The runs of CI added up to about 180 CPU-minutes, so a machine with
+       two cores would need over 100 of CI's 120 minutes.
+     - serious
+     - Each run was made cheaper without changing what it measures: quiet
+       windows with an oscillator clock, tolerances by testbench, the drift
+       search in one session.
+     - ``make test`` prints its processor time and fails over 90 minutes
+   * - G4
+     - The routed logic's clock tree drew 1.17 uA in every mode.
+     - moderate
+     - The kit's clock gate stops the clock wherever no flop can change.
+     - idd, rows logic_current and normal_current
+   * - G5
+     - The bias lines settled 3.6 to 9.6 us after EN in calibration, where the
+       calibration source's gate joins VBP, against 5 us.
+     - moderate
+     - The calibration source is 255 fingers of 0.5/2 um, a quarter of the
+       gate, and the reference and the DAC's trim base are built of the same
+       finger. Every line, VCASN at code 1 included, settles within 5 us.
+     - bias at the locked and crossing corners (``make crossings``), row
+       arming_settle
+   * - G6
+     - The flop that starts sensing samples the armed state on BLANK's fall, so
+       a fall that races the arming edge of CLK can leave it metastable, and
+       ISO_ON and the footer change together when TEST or RST_N falls.
+     - note
+     - The datasheet gives the window around the arming edge from the routed
+       logic's timing with the kit's Liberty. The isolating switch now opens
+       only once the footer gate is high.
+     - datasheet's modes section; func prints VGND's rise at the TEST and
+       RST_N edges (row mode_edge), edge at the crossings with 186 uA
+   * - G7
+     - X's fall at the code-8 decision pulled VCASN from 0.48 to 0.38 V through
+       the copy cascode's gate-drain capacitance, and the middle node
+       overshot VDD by 0.2 V at the footer gate's edges.
+     - note
+     - The replica line holds VCASN within 4 to 12 mV under a step of X,
+       recovered in 0.06 to 0.08 us. The guard keeps the middle node's peak at
+       the footer's closing at 0.29 to 0.35 V.
+     - copy_output at the crossings, footer prints the middle node's
+       excursions
+   * - G8
+     - The isolating switch's middle node was pulled to VDD whenever the
+       switch was off, and the footer drivers' off devices leaked, so the
+       analog part drew 2.1 uA in normal mode at ff_hot.
+     - moderate
+     - The pull-up acts only in calibration and the drivers' off devices are
+       stacked. The rest is the footer's gate tunnelling (G11).
+     - leak, row normal_analog_current
+   * - G9
+     - The drawn mirror's 0.3 um Metal2 straps carry up to 186 uA along
+       160 um rows, about 1 % of the copy at code 31, which extraction of
+       capacitance alone does not show.
+     - moderate
+     - Not built yet. It belongs with the drawing of the other blocks.
+     - open, listed in signoff/pending
+
+Review of the quiet sensor
+--------------------------
+
+The sensor was reviewed again once CI met its budget and the clock gate was
+in, from a clean-clone CI run, the func waveforms at tt and runs outside the
+project at the crossing corners with mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G10
+     - At sf, 1.08 V and 0 C, a mismatch sample of trip stopped with
+       'timestep too small' at the comparator's flip at a reltol of 1e-3.
+     - serious
+     - The stop comes at the onset of the comparator's first-stage flip after
+       a long step. Trip runs at a reltol of 5e-4, and quiet windows over the
+       bias waits pay for most of the cost.
+     - trip with 10 samples at sf_cold and fs_cold in ``make crossings``
+       (doc/corners.rst)
+   * - G11
+     - The footer stack's gate tunnelling is most of the normal-mode current.
+     - moderate
+     - The 1200 um stack stays, since the guard needs it and a lower gate
+       voltage costs the footer drop's margin. Three attempts are recorded in
+       doc/failures.rst.
+     - leak and idd, rows normal_analog_current and normal_current, both
+       out of reach
+   * - G12
+     - The routed logic leaks 1.32 uA of the sensor's 2.27 uA in normal mode at
+       ff_hot, and a measure mode will add registers.
+     - moderate
+     - To be covered when the measure mode is built.
+     - idd's normal_ua and ``make normal-current``
+   * - G13
+     - ``make test`` took 83 to 88 CPU-minutes against 90.
+     - moderate
+     - New runs are paid for by quiet windows in trip, func and the
+       calibration scan.
+     - ``make test`` prints its processor time

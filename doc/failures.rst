@@ -92,8 +92,8 @@ The bias lines settle in up to 9 us
    VCASP lags VBP, so the cascoded reference diode lets VBP undershoot by about
    10 mV and recover slowly. The slowest line settles in 6.4 to 9.2 us against
    the 5 us budget. The logic waits eight cycles after EN and then for BLANK
-   to be seen high, so sensing never starts before 10 us. This budget is still
-   open.
+   to be seen high, so sensing never starts before 10 us. The budget was met
+   later with a calibration source of 0.5/2 um fingers (see below).
 
 The sensor testbenches ran 2 ms of CPU a microsecond
    A whole-sensor transient of 80 us took 50 s. The PSP model costs about 8 us
@@ -278,15 +278,15 @@ The open footer leaks more than budgeted at the fast corner's low V_SNS
    300 nA and 62 nA into VGND, and the isolating switch's gate 60 nA and
    40 nA into SNS, against the footer's budget of 30 nA. The model carries
    this current, which lowers the threshold by 0.9 % at code 4 at ff_hot. It
-   is listed in signoff/pending.
+   was listed in signoff/pending until the guard on the middle node (see
+   below).
 
 The copy reads low at the top codes at ff_hot
    After calibration at code 8 the model gives +4.27 % at code 31 at ff_hot
    against the stretch limit of 4 %, since the mirror's error runs from
    -1.6 % at code 8 to +2.6 % at code 31 while the copy's drain falls. The
-   other locked corners stay within -1.83 to +1.62 %. The binding row
-   code_sweep_model holds those three corners, and the stretch row
-   code_sweep_error prints the miss at ff_hot.
+   other locked corners stay within -1.83 to +1.62 %. The copy's cascode now
+   follows the code (see below), and the sweep at ff_hot is -1.0 %.
 
 An output delay against BLANK put a hold check on the footer gates
    The first constraints gave FOOT_ON and SENSING an output delay of 0 against
@@ -403,8 +403,8 @@ The analog part draws three times its normal-mode share at the fast corner
    A weak keeper in place of the on driver was not built, since the gate
    tunnels the same current from VDD through whatever holds it high. A gate
    held below VDD was not tried, since it raises the footer's drop.
-   The row stays open in signoff/pending until a footer gate that tunnels
-   less is found.
+   Two ways of lowering the footer gate's voltage in normal mode were tried
+   later (see below).
 
 The drift search stopped at a trim step in some samples
    The drift testbench's search is one transient that stops at the end of each
@@ -477,3 +477,143 @@ The drift sweeps in two steps cost more
    untrimmed threshold that each of two sessions had measured to show it.
    That took 25 s against 30 s with the same figures at tt, ss_cold and
    ff_hot.
+
+The first footer guard had 56 degrees of phase margin
+   The guard holds the footer's middle node at VGND's potential while
+   sensing, with a PMOS-input amplifier driving an NMOS follower onto MID.
+   With a 0.6 pF MIM capacitor and a 4/1 um input pair its loop had 56 to 58
+   degrees of margin at ss_cold and tt. Lengthening the pair to 2 um left the
+   loop gain at 31 dB, and a 0.86 pF capacitor gives 64 to 86 degrees at the
+   four locked corners (benches/guard.sp).
+
+The guard raised the analog part's normal-mode current
+   The first guard took leak.normal_analog_na at ff_hot from 949.1 to
+   954.6 nA, most of it through the follower's 2 um supply switch. The
+   supply switches are now two 0.3/0.3 um devices in series and the new
+   detector and NOR devices are narrower, which gives 948.1 nA at ff_hot and
+   91.4 nA at tt.
+
+The isolating switch's gate current fed VGND while sensing
+   With the guard, MF1 keeps at most 7.4 mV of V_DS and the footer's share of
+   the current into VGND at code 1 at ff_hot fell from about 320 nA to 3 nA.
+   The isolating switch's 38 um2 of gate, at VDD while sensing, still
+   tunnelled 121 nA into its channel, and 58 nA at code 1 left through VGND,
+   against 30 nA. The switch is now two 48/0.2 um devices of half the gate
+   area. It drops 22.4 mV at 186 uA at ss_cold against 30 mV (17.2 mV
+   before), and the current into VGND is 24.8 nA at code 1.
+
+A footer gate held one PMOS diode below VDD (normal-mode current)
+   A 16/0.13 um diode-connected PMOS in the footer driver's last pull-up,
+   tried on a copy of the switch alone, cut the normal-mode current from 830
+   to 400 nA at ff_hot and from 86.5 to 31.0 nA at tt, as the footer's gate
+   tunnelling falls steeply with its voltage. The drop at 10 mA at ss_hot rose
+   from 19.1 to 24.1 mV against 25 mV, and the gate stopped at 0.94 V at
+   ss_hot, short of 90 % of VDD, so the turn-on time was undefined. It was
+   not adopted.
+
+A footer gate held by a long keeper alone (normal-mode current)
+   A 0.15/16 um PMOS as the only pull-up of the footer gate, tried statically
+   on a copy of the switch, drew 304 nA at ff_hot and 60.5 nA at tt with a drop
+   of 19.6 mV, but its turn-on edge would need a strong pull-up released by a
+   gate-high detector, which was not built. With that the analog part would
+   still draw about 420 nA at ff_hot against 300 nA.
+
+A replica of an eighth of a unit held the copy's drain at code 8 only
+   VCASN came from an eighth of a sense unit under an eighth of the copy
+   cascode at 125 nA, the density of the code-8 trip. At ff_hot the copy's
+   drain then sat 203 mV above SNS at code 1 and 74 mV below it at code 31, and
+   the mirror read -12.4 % and +2.6 % there. The DAC now feeds one whole sense
+   unit under one whole copy cascode with 125 nA x max(CODE, 1) at the trimmed
+   unit current, from code-weighted units on a master line of their own, and
+   the mirror reads -5.7 % at code 1 and -0.2 % at code 31 at ff_hot (ratios).
+
+A diode-connected replica cascode leaves the copy high at the fast corner's low codes
+   With the whole replica the copy's drain still sits 23 mV above SNS at code
+   1 at ff_hot, since the replica cascode works at a V_DS of 38 mV, its own
+   V_GS, while the copy cascode has about 0.7 V, and the copy reads 5.7 % high
+   (2.8 % at code 2). Holding the replica cascode's drain at 0.65 V with an
+   ideal source, in a scratch run, gave +0.02 % at code 1. A regulated replica
+   drain would be a feedback loop with a stability testbench of its own and
+   was not built. The threshold error at code 1 at ff_hot is -6.4 % in the
+   model and -5.5 % in the whole sensor against 8 %.
+
+A replica master of 0.5/2 um NMOS fingers read 30 % low
+   Shrinking the replica master's NMOS copy, to load the DAC's sum nodes less,
+   lowered VCASN by 27 mV at tt and moved the mirror by +0.24 to +0.88 %. The
+   copy is back to 1/4 um units.
+
+Pulling the calibration source's cascode gate low while off slowed calibration
+   Holding K at VSS while CAL_ON is low, so that it shares charge with VCASP at
+   CAL_ON, raised the lines' settling in calibration at ss_cold from 6.7 to
+   10.5 us. It was dropped.
+
+A calibration source of 0.5/2 um fingers alone read up to 10 % high
+   A quarter of the gate on VBP brought the settling in calibration at
+   ss_cold to 4.0 us, but against a reference of 1/4 um fingers the source read
+   -1.2 to +10.1 % over six corners, since the threshold voltage depends on
+   channel length. The reference's units are now stacks of the same 0.5/2 um
+   finger, four in parallel, four deep, at the same W/L and area, which puts
+   the source at -0.5 to +0.6 %.
+
+The reference on 0.5/2 um fingers moved the DAC unit by 9 % at the fast corners
+   With the reference changed and the DAC's 1/4 um units not, the midscale
+   unit ranged from 113 to 128 nA, and two drift samples at ff_hot calibrated
+   to trims 35 and 57. The trim base, three quarters of midscale, is now built
+   of the reference's finger, and the unit holds at 124.0 to 126.6 nA over 12
+   corners.
+
+Single 0.5/2 um fingers carried 0.4 % more than the stacked reference
+   With 256 fingers the calibration source read +0.56 % on average over 12
+   mismatch samples at tt, +2.05 % at mean plus 3 sigma. With 255 fingers it
+   reads +0.15 % on average and -1.64 to +1.94 % at mean +-3 sigma. Every line
+   now settles within 3.6 to 4.3 us of EN in calibration and 2.4 to 2.9 us in
+   test mode, VCASN at code 1 included, at the locked and crossing corners.
+
+The bias testbench read the comparator's flip as settling
+   With X left free in calibration, the copy and the threshold balanced and
+   the comparator flipped 13 us after EN, and its kick on VBN and VCASP read as
+   12.0 to 13.6 us of settling at fs_cold and fs_hot. The testbench now holds
+   X at VDD/2.
+
+The comparator testbench stopped on the reference sink's nodes
+   At the comparator's flip the run stopped with 'timestep too small' on
+   reference_in and on reference_cascode at tt, ss_cold, ff_cold and sf_cold.
+   1 pF on each of the sink's nodes did not carry ff_cold through by itself.
+   With those and a largest step of 0.2 us the testbench runs through at all
+   12 corners, at 124 s a run.
+
+The code-following replica leaked in normal mode
+   The analog part drew 6.1 nA more at ff_hot in normal mode, since the
+   replica's master line floated to 0.73 V with its units partly on, and the
+   units leaked into VCASN held at 0 V. The DAC now takes EN and pulls the
+   master line to VDD while the bias is off, which leaves 4.1 nA more than
+   without the replica at ff_hot (952.2 nA) and 0.6 nA at tt.
+
+The model's domain points at their own codes needed gmin stepping
+   With VCASN following the code, the blocks deck takes each domain point at
+   its own code. Each change of the code pins in the DC sweep fell back to
+   gmin stepping, about a second each, with or without points between codes,
+   and a larger iteration limit made it ten times slower. The deck visits ten
+   codes (1, 2, 3, 4, 6, 8, 12, 16, 24 and 31), each with X at the reference
+   and one step above, and the model interpolates between them. Sweeping the
+   DAC's settings in whole steps rather than tenths cut 9 s at tt with the
+   same figures.
+
+The trip testbench stopped at the comparator's first-stage flip
+   With the schematic core at sf_cold, 5 of 20 trip runs stopped with
+   'timestep too small' at the fixture's reltol of 1e-3, at the trimmed ramp
+   (180.75 and 186.75 us) and in calibration (20 and 55 us). Each stop came
+   where the comparator's first stage starts to flip. At the ramp the
+   transient had just taken a 0.5 us step that moved O1 by 34 mV, and no
+   later step converged. The node named in the message (vgnd, reference_in)
+   was only where the collapse ended, since 1 pF on reference_in or a gmin of
+   1e-15 stopped at the same instant. A largest step of 0.25 us carried 3 of
+   the 5 through, itl4=100 none, and 10 fF on O1 and MIR 4 of the 5. A reltol
+   of 7e-4 or 5e-4 carried all 5 through. Trip now runs at 5e-4, with 9 %
+   more time points and its figures within 0.0023 %, and all 20 samples at
+   sf_cold and fs_cold run through with the extracted core.
+
+An earlier BLANK fall in the trip testbench's reload left the untrimmed trip unmeasured
+   Moving the reload's BLANK fall from 315 to 308 us, to save about 7 % of
+   trip's time points, gave no untrimmed trip at tt, since the logic arms 16
+   cycles after CAL_DONE, about 311.5 us, and was not yet armed at 308 us.
