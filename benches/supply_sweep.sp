@@ -17,13 +17,15 @@ vtrimi0 trimi0_src 0 0
 vtest test_src 0 pwl(0 0 14u 0 {14u+rise} {vdd})
 vblank blank_src 0 pwl(0 0 30u 0 {30u+rise} {vdd} 35u {vdd} {35u+rise} 0)
 
-* Codes 1, 2, 4, 8, 16, 24 and 31 for 20 us each from 40 us
+* Codes 1, 2, 4, 8, 16, 24 and 31 for 20 us each from 40 us. A bit that rises
+* does so 0.2 us after the one that falls, since a fall and a rise at the same
+* instant while sensing left the falling bit high in the co-simulated logic.
 vcode0 code0_src 0 pwl(0 0 40u 0 {40u+rise} {vdd} 60u {vdd} {60u+rise} 0 160u 0 {160u+rise} {vdd})
-vcode1 code1_src 0 pwl(0 0 60u 0 {60u+rise} {vdd} 80u {vdd} {80u+rise} 0 160u 0 {160u+rise} {vdd})
-vcode2 code2_src 0 pwl(0 0 80u 0 {80u+rise} {vdd} 100u {vdd} {100u+rise} 0 160u 0 {160u+rise} {vdd})
-vcode3 code3_src 0 pwl(0 {vdd} 40u {vdd} {40u+rise} 0 100u 0 {100u+rise} {vdd} 120u {vdd} {120u+rise} 0
+vcode1 code1_src 0 pwl(0 0 60.2u 0 {60.2u+rise} {vdd} 80u {vdd} {80u+rise} 0 160u 0 {160u+rise} {vdd})
+vcode2 code2_src 0 pwl(0 0 80.2u 0 {80.2u+rise} {vdd} 100u {vdd} {100u+rise} 0 160u 0 {160u+rise} {vdd})
+vcode3 code3_src 0 pwl(0 {vdd} 40u {vdd} {40u+rise} 0 100.2u 0 {100.2u+rise} {vdd} 120u {vdd} {120u+rise} 0
 + 140u 0 {140u+rise} {vdd})
-vcode4 code4_src 0 pwl(0 0 120u 0 {120u+rise} {vdd})
+vcode4 code4_src 0 pwl(0 0 120.2u 0 {120.2u+rise} {vdd})
 
 * Half the threshold for 10 us, PASS_FAIL low, then 1.5 times, PASS_FAIL high.
 * The DAC delivers its whole current only while the copy takes it, so the
@@ -34,7 +36,7 @@ vdomain_current domain_current 0 pwl(0 0 35u 0 35.2u 2u 50u 2u 50.2u 6u 60u 6u 6
 + 186u)
 
 .control
-save v(pass_fail) i(vvdd)
+save v(vdd) v(pass_fail) i(vvdd)
 tran 0.1u 180u 0 0.5u
 meas tran low_code1 avg i(vvdd) from=46u to=50u
 meas tran high_code1 avg i(vvdd) from=56u to=60u
@@ -50,8 +52,21 @@ meas tran low_code24 avg i(vvdd) from=146u to=150u
 meas tran high_code24 avg i(vvdd) from=156u to=160u
 meas tran low_code31 avg i(vvdd) from=166u to=170u
 meas tran high_code31 avg i(vvdd) from=176u to=180u
-meas tran pass_low_max max v(pass_fail) from=106u to=110u
-meas tran pass_high_min min v(pass_fail) from=116u to=120u
+
+* Comparator state in every window, low at half and high at 1.5 times
+meas tran supply find v(vdd) at=40u
+let half = supply/2
+let state_errors = 0
+let start = 46u
+while start lt 170u
+  let stop = start + 4u
+  meas tran pass_low_max max v(pass_fail) from=$&start to=$&stop
+  let start = start + 10u
+  let stop = start + 4u
+  meas tran pass_high_min min v(pass_fail) from=$&start to=$&stop
+  let state_errors = state_errors + (pass_low_max gt half) + (pass_high_min lt half)
+  let start = start + 10u
+end
 let low_code1_ua = -1e6*low_code1
 let high_code1_ua = -1e6*high_code1
 let low_code2_ua = -1e6*low_code2
@@ -80,6 +95,5 @@ print low_code24_ua
 print high_code24_ua
 print low_code31_ua
 print high_code31_ua
-print pass_low_max
-print pass_high_min
+print state_errors
 .endc

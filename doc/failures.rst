@@ -617,3 +617,13 @@ An earlier BLANK fall in the trip testbench's reload left the untrimmed trip unm
    Moving the reload's BLANK fall from 315 to 308 us, to save about 7 % of
    trip's time points, gave no untrimmed trip at tt, since the logic arms 16
    cycles after CAL_DONE, about 311.5 us, and was not yet armed at 308 us.
+
+The supply sweep read the DAC at the wrong codes
+   The supply sweep steps the code while sensing, and at each step one code
+   bit falls as the next rises. In the co-simulated logic the falling bit
+   stayed high, so code 8 was applied as 15, the comparator read pass at 1.5
+   times the threshold, and the sweep gave 5.85 uA at code 8 against 4.29 uA
+   with code 8 held from the start. The same logic in Icarus alone, and the
+   func testbench's code steps while blanked, pass every bit. Each rising bit
+   now follows the falling one by 0.2 us, and the sweep counts the windows in
+   which the comparator is not in its expected state.

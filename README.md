@@ -12,7 +12,7 @@ The mirror, the threshold DAC and the comparator carry ratio errors of several p
  VGND ------+------ 200 pF             +--> trim DAC (6 bit) --> threshold DAC     |
   |    |                                                       (5 bit, PMOS)       |
   |   MF1 <-- FOOT_ON                                               |              |
-  |    +--- MID, pulled to VDD while sensing                         v              |
+  |    +--- MID, held at VGND by a guard while sensing               v              |
   |   MF2 <-- FOOT_ON                                  X, high impedance --> comparator --> PASS_FAIL
   |    |                                                             ^    (Schmitt)  |
   |   VSS                                         copy M2, 1:32, cascoded             |
@@ -62,7 +62,7 @@ Rows that are not met and block budgets that are missed are listed in `signoff/p
 
 ## Model and logic
 
-model/hemtrip_model.py computes the threshold at each code after calibration from the blocks' measured parameters: the sense mirror's ratio at each code's copy current, the DAC's trim steps and code-bit weights, the calibration source against 64 x IREF, the comparator's offset and hysteresis referred to the domain, and the leakage that calibration does not see. It runs the six-bit search as the logic does. The model testbench (benches/model.py) measures those parameters with block decks at each corner, runs one whole-sensor trip at code 8 through the logic, and prints the model's agreement, its worst error over codes 4 to 31 and the comparator's noise. The model reads 0.50 to 0.55 % below the transistors at every corner, most of which is the transistor trip's lag on its ramp.
+model/hemtrip_model.py computes the threshold at each code after calibration from the blocks' measured parameters: the sense mirror's ratio at each code's copy current, the DAC's trim steps and code-bit weights, the calibration source against 64 x IREF, the comparator's offset and hysteresis referred to the domain, and the leakage that calibration does not see. It runs the six-bit search as the logic does. The model testbench (benches/model.py) measures those parameters with block decks at each corner, runs one whole-sensor trip at code 8 through the logic, and prints the model's agreement, its worst error over codes 4 to 31 and over codes 1 to 3, and the comparator's noise. Since VCASN follows the code, the blocks deck takes the mirror at ten codes (1, 2, 3, 4, 6, 8, 12, 16, 24 and 31), each at its own code, and the model interpolates between them. At ff_hot a second command testbench (model_code1) runs a whole-sensor trip at code 1 on a ramp from 0.75 to 1.15 of 4 uA and compares it with the model. The model reads 0.50 to 0.55 % below the transistors at every corner, most of which is the transistor trip's lag on its ramp.
 
 The logic testbench (benches/logic/) runs rtl/hemtrip_ctrl.sv in Icarus around a behavioural comparator built from the model's equations. It lands the search on every ideal code from 1 to 62 and at both rails, loads trims, asserts RST_N in every state, moves BLANK edges across a whole clock period in 50 ns steps, and pulses TEST low for less than a clock. Cases of the clock gate count the gated clock's edges in every state, and raise TEST, RST_N and TRIM_LOAD while it is stopped, and a copy of the logic with its gate held open must match the logic's flops and outputs at every clock edge, with 28094 checks in all. The reset test drives 512 instances of the RTL and of a Yosys netlist on the kit's cells through the input combinations and counts unknown outputs. flow/run.py takes the logic through the kit's stock OpenROAD flow at the slow and fast Liberty corners, and flow/logic_netlist.py writes the routed netlist with its extracted net capacitance as SPICE for idd.
 
@@ -70,7 +70,11 @@ The logic testbench (benches/logic/) runs rtl/hemtrip_ctrl.sv in Icarus around a
 
 The trim DAC scales the threshold unit by s(t) = 0.75 + t/128 as drawn, so the six-bit trim spans 0.75 to 1.242 of the unit in steps of 0.78 % of midscale. The plan's t/126 would have ended at 1.25. The law as drawn is kept, since calibration only needs a monotonic trim whose span covers the untrimmed error, and the untrimmed error stays within -8.7 to +9.7 % at mean +-3 sigma against the trim's -25 to +24 %.
 
-VCASN comes from a replica of the copy's cascode over an eighth of a sense unit, both at the current density of the code-8 trip, so the copy's drain sits at V_SNS there at every corner and temperature. This keeps the mirror's ratio within 0.1 to 0.7 % between 0 C and 70 C, where the first cut moved by 2 %, and the whole threshold before trim within 0.23 %.
+VCASN comes from a replica of one sense unit under one copy cascode in the DAC, fed with 125 nA x max(CODE, 1) at the trimmed unit current from code-weighted units on a master line of their own, so the copy's drain follows V_SNS at the threshold of every code. At ff_hot the mirror then reads -5.7 % at code 1 and -0.2 % at code 31, where a replica held at the code-8 density read -12.4 % and +2.6 %. CODE 0 still biases the copy with one unit, so it flags any current. The replica draws 1.1 uA at code 8 with its master.
+
+The reference diode's units, the calibration source and the DAC's trim base are built of one 0.5/2 um finger. The calibration source is 255 such fingers, a quarter of the gate of the former 1/4 um fingers, so VBP and every other line settle within 5 us of EN in calibration as well as in test mode, at every locked and crossing corner. A single finger carries 0.4 % more than the reference's stacked fingers, so the source has 255 fingers rather than 256.
+
+While sensing, a guard (a PMOS-input amplifier with an NMOS follower, 0.86 pF of compensation) holds the footer's middle node within 7.4 mV of VGND, so the open footer's upper device has no V_DS and the lower device's leakage comes from VDD. The guard is on only while the footer is open and is released before the footer gates rise. The isolating switch is two 48/0.2 um devices, half the gate area of the former switch, whose gate tunnelling was then most of the current into VGND while sensing, and it opens only once the footer gate is high, so VGND can't rise when TEST or RST_N ends a measurement.
 
 The testbenches model IREF as the chip's reference output, a cascoded NMOS sink of 500 nA (benches/reference_sink.spice) with 0.6 to 0.7 Gohm, which can't pull the pin below VSS.
 
