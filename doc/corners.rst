@@ -80,13 +80,13 @@ table gives the worst figure over the nine crossings and where it fell.
      - footer
      - footer gate on and off after FOOT_ON
      - 50 ns, 100 ns
-     - 5.4 ns, 2.5 ns, ss_bcs
+     - 4.6 ns, 2.5 ns, ss_bcs
      - met
    * - hemtrip_switch
      - leak
-     - current drawn from VGND by the open footer, VGND at V_SNS
+     - current into or out of VGND while sensing, V_SNS of codes 1, 8 and 31
      - 30 nA
-     - 19.3 nA, ff_wcs
+     - -24.6 nA, ff_wcs
      - met
    * - hemtrip_switch
      - leak
@@ -98,49 +98,61 @@ table gives the worst figure over the nine crossings and where it fell.
      - leak
      - isolating switch off-leakage
      - 30 nA
-     - 0.01 nA, ff_low_hot
+     - 0.008 nA, ff_low_hot
      - met
    * - hemtrip_switch
      - leak
-     - MF2 leakage from VDD while sensing
+     - switch supply while sensing at code 8, MF2's leakage through the guard
      - 0.6 uA at tt
-     - 2.1 uA, ff_wcs
+     - 0.91 uA, ff_wcs
      - reported
+   * - hemtrip_switch
+     - guard
+     - guard's phase margin, codes 1, 8 and 31
+     - 60 degrees
+     - 62.4 degrees, sf_cold
+     - met
+   * - hemtrip_switch
+     - guard
+     - MF1's V_DS left by the guard
+     - none
+     - 7.3 mV, ss_bcs
+     - reported
+   * - hemtrip_switch
+     - edge
+     - VGND's rise when FOOT_ON rises and ISO_ON falls together, 186 uA
+     - 50 mV
+     - 0.75 mV, sf_cold
+     - met
    * - hemtrip_analog
      - leak
      - supply current in normal mode
      - 300 nA at ff_hot
-     - 949 nA, ff_wcs
-     - missed
+     - 952 nA, ff_wcs
+     - missed, out of reach
    * - hemtrip_bias
      - bias
      - supply current
      - 1.2 uA
-     - 1.067 uA, ff_cold
+     - 0.918 uA, fs_hot
      - met
    * - hemtrip_bias
      - bias
-     - slowest line settled after EN, test mode
+     - slowest line settled after EN, test mode, VCASN at code 1
      - 5 us
-     - 3.04 us, fs_hot
+     - 2.93 us, fs_hot
      - met
    * - hemtrip_bias
      - bias
      - slowest line settled after EN, calibration
      - 5 us
-     - 9.6 us, sf_cold
-     - missed, pending
+     - 4.27 us, fs_hot
+     - met
    * - hemtrip_calsrc
      - calsrc
      - current against 64 x IREF
      - +-1 %
-     - -0.48 %, ff_low_hot
-     - met
-   * - hemtrip_calsrc
-     - calsrc
-     - mirror against the reference it sees
-     - +-1 %
-     - -0.40 %, ss_bcs
+     - -0.54 %, ff_low_hot
      - met
    * - hemtrip_calsrc
      - calsrc
@@ -152,8 +164,14 @@ table gives the worst figure over the nine crossings and where it fell.
      - copy_output
      - copy output resistance at 1 uA, X at the comparator's trip
      - 100 Mohm
-     - 141 Mohm, ss_bcs
-     - met
+     - 97.8 Mohm, ff_low_hot
+     - missed, pending
+   * - hemtrip_core (mirror)
+     - copy_output
+     - VCASN's dip and recovery under a 0.44 V step of X
+     - none
+     - 12.3 mV, 0.079 us, ff_wcs
+     - reported
    * - hemtrip_dac
      - dac
      - trim steps
@@ -164,39 +182,126 @@ table gives the worst figure over the nine crossings and where it fell.
      - dac
      - trim span s(63)/s(0)
      - 1.656 as drawn
-     - 1.643 to 1.652
+     - 1.585 to 1.661
+     - reported
+   * - hemtrip_dac
+     - dac
+     - settling of a 16-LSB trim step to half a step
+     - 2 us
+     - 1.20 us, ff_wcs
      - met
    * - hemtrip_core (comparator)
      - comparator
      - gap between up and down trips, which bounds the hysteresis
      - 0.2 % of the copy
-     - 0.141 %, ff_cold
+     - 0.145 %, ff_cold
      - met
    * - hemtrip_core (comparator)
      - comparator
      - delay for a step from 16 to 48 uA
      - 0.5 us
-     - 0.470 us, fs_hot
+     - 0.479 us, sf_hot
      - met
    * - hemtrip_core (comparator)
      - comparator
      - supply current
      - 1.2 uA
-     - 0.65 uA, ff_cold
+     - 0.62 uA, ff_cold
      - met
+   * - all but the switch
+     - ratios
+     - mirror error at the thresholds of codes 1 and 31
+     - none
+     - -6.9 % and -0.19 %, ff_wcs
+     - reported
    * - all but the switch
      - ratios
      - code-8 threshold unit against the copy, before trim
      - none
-     - 0.994 to 1.010
+     - 0.989 to 1.010
      - reported
 
-The leakage of the footer's VSS-side device from VDD is budgeted at tt only. At
-the fast hot crossings it reaches 1.8 to 2.1 uA, which adds to the supply
-current in test mode there, and the supply row is judged at tt. The copy's
-drain falls to 0.15 V at 6 uA at ff_low_hot, where the self-cascode's lower
-device still has its drain voltage but the copy reads low at the top codes.
-That belongs to the model's code sweep.
+Every figure above is from the block testbenches of ``make crossings`` on the final circuits, with
+the extracted core. The guard draws MF2's leakage from VDD while sensing, 0.9
+uA at the fast hot crossings, which adds to the supply current in test mode
+there, and the supply row is judged at tt. The copy's drain now follows V_SNS
+at every code, so at ff_low_hot the copy unit has only 0.17 V of drain
+voltage at 1 uA, which costs the output resistance its last 2 Mohm of
+margin. At code 1 the mirror still reads 6.9 % high at ff_wcs, since the
+diode-connected replica cascode has less drain voltage than the copy's
+(doc/failures.rst).
+
+Trip at the cold skewed crossings
+---------------------------------
+
+At sf, 1.08 V and 0 C, one mismatch sample of trip once stopped with
+'timestep too small' at the comparator's flip. ``make crossings`` runs trip
+with ten samples of seed 7 at sf_cold and fs_cold, with the extracted core and
+the trip testbench's reltol of 5e-4. All 20 samples ran through on the final
+circuits.
+
+.. list-table:: Trip threshold error in %, trimmed and at midscale trim
+   :header-rows: 1
+
+   * - Sample
+     - sf_cold, trimmed
+     - sf_cold, midscale
+     - fs_cold, trimmed
+     - fs_cold, midscale
+   * - 1
+     - +0.79
+     - +4.16
+     - -0.30
+     - +5.69
+   * - 2
+     - +0.53
+     - -7.26
+     - +1.71
+     - -5.84
+   * - 3
+     - +0.69
+     - +4.93
+     - -0.04
+     - +6.83
+   * - 4
+     - -1.51
+     - -3.39
+     - -1.20
+     - -1.67
+   * - 5
+     - +0.84
+     - -3.83
+     - +0.59
+     - -2.14
+   * - 6
+     - -0.47
+     - +10.17
+     - +0.72
+     - +12.01
+   * - 7
+     - +1.50
+     - +3.34
+     - +1.56
+     - +5.17
+   * - 8
+     - -1.15
+     - -1.58
+     - -0.25
+     - +0.06
+   * - 9
+     - -0.76
+     - -5.28
+     - -1.01
+     - -3.56
+   * - 10
+     - +0.71
+     - -2.70
+     - +1.00
+     - -0.94
+
+The trimmed errors lie within -1.51 to +1.71 %. Before the bias was made to
+settle within 5 us, whose calibration source has a quarter of the gate area,
+the same samples lay within -0.80 to +0.85 %.
 
 Block mismatch
 --------------
@@ -214,54 +319,52 @@ Twelve fixed-seed samples at tt, from ``make mismatch``.
      - Result
    * - hemtrip_calsrc
      - current against 64 x IREF
-     - -0.15 %, 0.49 %
+     - +0.15 %, 0.60 %
      - +-2 % at 3 sigma
-     - met, -1.62 to +1.31 %
-   * - hemtrip_calsrc
-     - mirror against the reference it sees
-     - -0.09 %, 0.49 %
-     - +-2 % at 3 sigma
-     - met, -1.55 to +1.38 %
+     - met, -1.64 to +1.94 %
    * - hemtrip_dac
      - smallest and largest trim step
-     - 0.89 and 1.16 LSB, 0.07 and 0.10 LSB
+     - 0.86 and 1.17 LSB, 0.09 and 0.08 LSB
      - 0.5 to 1.5 LSB
-     - met, 0.68 to 1.47 LSB at 3 sigma
+     - met, 0.59 to 1.41 LSB at 3 sigma
    * - hemtrip_dac
      - unit at midscale
-     - 127.3 nA, 7.0 nA
+     - 126.4 nA, 4.7 nA
      - none
      - reported
    * - hemtrip_dac
      - code bits 1, 8 and 16 alone against a unit from code 31
-     - -0.36, +0.01 and -0.01 %, 1.27, 0.58 and 0.23 %
+     - +0.37, -0.07 and -0.01 %, 1.46, 0.57 and 0.20 %
      - none
      - reported
    * - hemtrip_bias
-     - unit current from VBP
-     - 124.7 nA, 0.42 %
+     - unit current from VBP (a 1/4 um unit)
+     - 121.4 nA, 0.42 %
      - none
      - reported
    * - hemtrip_bias
      - unit current from VBN
-     - 146.5 nA, 5.0 %
+     - 142.8 nA, 5.0 %
      - none
      - reported
    * - hemtrip_bias
-     - VCASP and VCASN
-     - 0.433 V, 12.5 mV and 0.480 V, 3.4 mV
+     - VCASP and VCASN at code 8
+     - 0.438 V, 12.5 mV and 0.269 V, 4.3 mV
      - none
      - reported
    * - hemtrip_bias
      - supply current
-     - 1.041 uA, 1.5 %
+     - 0.904 uA, 1.7 %
      - 1.2 uA
      - met
 
-The reference's four composite units set the calibration source's mismatch,
-since its 256 units average theirs. The code-8 bit error cancels in
-calibration, since calibration and the row both use code 8. The other bits'
-errors reach the threshold at other codes and belong to the model's code sweep.
+The reference's four composite units and the calibration source's 255 fingers
+of 0.5/2 um set the calibration source's mismatch. Its spread is wider than the
+-1.62 to +1.31 % of the former source of 256 fingers of 1/4 um, whose gate
+made the bias settle in up to 9.6 us in calibration, and still within the
+budget. The code-8 bit error cancels in calibration, since calibration and the
+row both use code 8. The other bits' errors reach the threshold at other codes
+and belong to the model's code sweep.
 
 Trim drift
 ----------
