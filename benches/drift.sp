@@ -102,8 +102,10 @@ while task le 3
       stop when time = $&stop_at
       let stop_at = stop_at + bit_time
     end
+    * Steps of 0.2 us at most: a 0.5 us step into the comparator's flip
+    * stopped one sample at ss_cold with 'timestep too small'
     let last = 6*bit_time
-    tran 0.1u $&last 0 0.5u
+    tran 0.1u $&last 0 0.2u
     let trim = 0
     let bit = 5
     while bit ge 0

@@ -16,7 +16,9 @@
 * it so that the logic arms as soon as the bias has settled, then RST_N pulses
 * with TRIM_LOAD high and midscale on TRIM_I.
 .param rise=2n
-vvdd vdd 0 {vdd}
+* Supply ramped in 2 us: with it held from the start, the operating point of
+* one mismatch sample at ss_cold failed and the run stopped
+vvdd vdd 0 pwl(0 0 2u {vdd})
 vrst rst_src 0 pwl(0 0 5u 0 {5u+rise} {vdd} 286u {vdd} {286u+rise} 0 288u 0 {288u+rise} {vdd})
 vload load_src 0 pwl(0 0 285u 0 {285u+rise} {vdd} 292u {vdd} {292u+rise} 0)
 vtrimi5 trimi5_src 0 {vdd}

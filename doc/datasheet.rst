@@ -18,7 +18,11 @@ domain, the isolating switch opens, a cascoded PMOS source pushes 64 x IREF
 (32 uA) into the sense diode, and a six-bit successive-approximation search
 trims the threshold unit until the comparator trips at code 8. What remains is
 the calibration source's own error, one trim step and what differs between
-calibration and sensing.
+calibration and sensing. While sensing, a guard holds the footer's middle
+node at VGND's potential, so the open footer neither feeds nor draws the
+domain's current, and the copy's cascode is biased from a replica that carries
+the threshold's own current, so the copy's drain follows the sense diode's
+voltage at every code.
 
 ::
 
@@ -29,7 +33,7 @@ calibration and sensing.
    VGND ------+------ domain capacitance +--> trim DAC (6 bit) --> threshold DAC     |
     |    |                                                       (5 bit, PMOS)       |
     |   MF1 <-- FOOT_ON                                               |              |
-    |    +--- MID, pulled to VDD while sensing                         v              |
+    |    +--- MID, held at VGND by a guard while sensing               v              |
     |   MF2 <-- FOOT_ON                                  X, high impedance --> comparator --> PASS_FAIL
     |    |                                                             ^    (Schmitt)  |
     |   VSS                                         copy M2, 1:32, cascoded             |
@@ -397,34 +401,41 @@ armed state, and measures each state over four clock periods.
      - Whole, tt
      - Whole, ff_hot
    * - Test mode, code 8, PASS_FAIL low
-     - 2.65
+     - 3.95
      - 0.059
-     - 2.70
-     - 6.40
+     - 4.01
+     - 6.08
    * - Test mode, code 8, PASS_FAIL high
-     - 2.98
+     - 4.29
      - 0.059
-     - 3.04
-     - 6.65
+     - 4.35
+     - 6.46
    * - Normal mode
-     - 0.098
+     - 0.102
      - 0.058
-     - 0.156
-     - 2.27
+     - 0.160
+     - 2.28
 
 The tt column is from the CI run that the README names. The ff_hot column is
 from ``make normal-current`` (doc/records/normal_current.csv), where the logic
-draws 1.32 uA of leakage in normal mode and the analog part 0.96 uA. In normal
-mode most of the analog part's current is gate tunnelling of the two footer
-devices, which are on: 85 nA at tt and 808 nA at ff_hot in the leak
-testbench. The whole sensor's normal-mode current misses the project's row of
-0.1 uA at tt, and at ff_hot the 1.5 uA aimed at (signoff/pending).
+draws 1.32 uA of leakage in normal mode and the analog part 0.96 uA. In test
+mode the code-following replica draws 1.1 uA at code 8 with its master, and
+the guard 0.26 uA at tt, which at ff_hot grows to 0.9 uA as it carries the
+lower footer device's leakage. In normal mode most of the analog part's
+current is gate tunnelling of the two footer devices, which are on: 85 nA at
+tt and 808 nA at ff_hot in the leak testbench. The whole sensor's normal-mode
+current misses the project's row of 0.1 uA at tt, and at ff_hot the 1.5 uA
+aimed at. Both normal-mode rows are out of reach after three recorded
+attempts (signoff/pending).
 
 The DAC delivers its whole threshold only while the copy takes it, so the
 supply grows with CODE mostly while PASS_FAIL is high. The supply_sweep
 testbench holds the domain at half and then 1.5 times the threshold at each
-code (tt, the decks of ``make datasheet-runs``). It runs the logic in Icarus, so its figures
-leave out the logic's current, which does not depend on CODE.
+code (tt, the supply_sweep run of ``make datasheet-runs``). It runs the logic in Icarus, so its figures
+leave out the logic's current, which does not depend on CODE. At codes 1 to 4
+the comparator decides within the 10 us window at 1.5 times the threshold, so
+the PASS_FAIL high figure there mixes both states. The replica follows the
+code as well, so the supply rises with CODE in both states.
 
 .. list-table:: Supply current in uA at tt, logic excluded
    :header-rows: 1
@@ -433,20 +444,20 @@ leave out the logic's current, which does not depend on CODE.
      - PASS_FAIL low
      - PASS_FAIL high
    * - 1
-     - 2.20
-     - 2.10
+     - 3.61
+     - 3.77
    * - 8
-     - 2.67
-     - 2.98
+     - 3.97
+     - 4.29
    * - 16
-     - 3.17
-     - 3.99
+     - 5.48
+     - 6.30
    * - 31
-     - 4.10
-     - 5.89
+     - 8.32
+     - 10.08
 
-With the logic, code 8 draws 3.04 uA at most (the specification's row), and
-code 31 with PASS_FAIL high about 6.0 uA.
+With the logic, code 8 draws 4.35 uA at most (the specification's row), and
+code 31 with PASS_FAIL high about 10.1 uA.
 
 .. image:: supply_current.png
 
@@ -529,22 +540,17 @@ Rows not met
 
 Every binding row of the specification is met. These are not:
 
-- The stretch row on the threshold error over codes 4 to 31 reaches +4.27 %
-  at code 31 at ff_hot against 4 %. The mirror's ratio moves from -1.6 % at
-  the copy current of code 8 to +2.6 % at that of code 31 there, and
-  calibration at code 8 cannot remove it. The other corners stay within
-  -1.83 %.
-- The open footer leaks 62 nA into VGND at code 8 and 300 nA at code 1 at
-  ff_hot, against the 30 nA that the design budgeted, because V_SNS is lower
-  there than the leak testbench assumes. The model carries this current, and
-  it lowers the threshold by 0.9 % at code 4.
-- In normal mode the whole sensor draws 0.156 uA at tt with CLK running
+- In normal mode the whole sensor draws 0.160 uA at tt with CLK running
   against the project's 0.1 uA, and the analog part 0.95 uA at ff_hot
   against 0.3 uA. Most of the analog part's share is gate tunnelling of the
-  footer devices, which are on in normal mode.
-- In calibration VBP settles in 3.6 to 9.6 us against a 5 us budget. The
-  search decides its first bit 14 us after EN and lands on the ideal code.
-- At code 31 with PASS_FAIL high the sensor draws about 6.0 uA. The
+  footer devices, which are on in normal mode. Both rows are out of reach
+  after three recorded attempts, since a gate held below VDD costs the
+  footer drop's margin and the guard needs the stack.
+- The copy's output resistance is 97.8 Mohm at the crossing ff_low_hot
+  against the block's 100 Mohm budget.
+- The sensor draws 4.35 uA in test mode at code 8 at tt against the goal of
+  3.5 uA. The specification's row of 6 uA is met.
+- At code 31 with PASS_FAIL high the sensor draws about 10.1 uA. The
   specification's supply row is at code 8 only.
 
 signoff/pending lists each of them.

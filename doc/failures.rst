@@ -627,3 +627,14 @@ The supply sweep read the DAC at the wrong codes
    func testbench's code steps while blanked, pass every bit. Each rising bit
    now follows the falling one by 0.2 us, and the sweep counts the windows in
    which the comparator is not in its expected state.
+
+The whole CI run took 113 processor minutes
+   With the guard, the code-following replica and the new rows, ``make test``
+   took 113.3 processor minutes on a clean clone against 90, where the run
+   before them took 84.8. A whole-sensor time point costs about 16 % more
+   with the 47 added devices, trip runs at a reltol of 5e-4, and the model's
+   planted fault now reruns the model at four corners. Quiet windows over the
+   bias waits of trip, over func's CODE 0 sensing and over the calibration
+   scan's first four codes cut those runs by 10 %, a few percent and 7 %, and
+   the blocks deck's whole steps cut 9 s a model run, each with the same
+   figures. The budget stays open in signoff/pending.
