@@ -57,6 +57,7 @@ let thresholds = vector(2)
 
 * 0: search cold, 1: threshold hot with that trim, 2: search hot,
 * 3: threshold cold with that trim
+option method=trap
 let task = 0
 while task le 3
   let direction = floor(task/2)
@@ -102,8 +103,9 @@ while task le 3
       stop when time = $&stop_at
       let stop_at = stop_at + bit_time
     end
-    * Steps of 0.2 us at most: a 0.5 us step into the comparator's flip
-    * stopped one sample at ss_cold with 'timestep too small'
+    * Trapezoidal steps of 0.2 us at most: with gear, one sample at ss_cold
+    * stopped with 'timestep too small' at the comparator's flip after a 0.5 us
+    * step, and another after a 0.2 us step
     let last = 6*bit_time
     tran 0.1u $&last 0 0.2u
     let trim = 0
