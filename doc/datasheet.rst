@@ -268,14 +268,14 @@ blocks from their schematics with estimated wire loads.
      - Simulated as
    * - Trip threshold error at code 8 after calibration, mean +-3 sigma of 10 samples
      - +-8 %
-     - -1.83 to +2.02 %
-     - tt
+     - -2.15 to +1.66 %
+     - ss_hot
      - trip
      - schematic, extracted core
    * - Trip threshold error at code 8 with the trim at midscale, mean +-3 sigma (reported)
      - none
-     - -8.70 to +9.71 %
-     - ss_cold, tt
+     - -8.96 to +11.34 %
+     - ff_hot, ss_cold
      - trip
      - schematic, extracted core
    * - Footer drop in normal mode at 10 mA
@@ -304,13 +304,13 @@ blocks from their schematics with estimated wire loads.
      - schematic, extracted core, logic in Icarus
    * - Calibrated code against the ideal code
      - 1 step
-     - 0 steps
-     - every corner
+     - 1 step
+     - ss_hot (0 elsewhere)
      - cal
      - schematic, extracted core
    * - Supply current in test mode at code 8, with the logic
      - 6 uA
-     - 3.04 uA
+     - 4.35 uA
      - tt
      - idd
      - schematic, extracted core, routed logic at transistor level
@@ -322,20 +322,20 @@ blocks from their schematics with estimated wire loads.
      - schematic
    * - Threshold error after calibration over codes 4 to 31 (stretch)
      - +-4 %
-     - +4.27 % (missed)
-     - ff_hot
+     - -1.02 to +0.10 %
+     - ss_hot, ss_cold
      - model
      - model
    * - Comparator input noise referred to the domain current, estimate from .noise (stretch)
      - none
-     - 30.6 nA rms
+     - 35.4 nA rms
      - ss_cold
      - model
      - schematic, extracted core
    * - Model against transistors at code 8
      - +-3 %
-     - -0.55 %
-     - tt
+     - -1.29 %
+     - ss_hot
      - model
      - model and schematic
    * - Failed checks of the logic testbench
@@ -364,23 +364,29 @@ blocks from their schematics with estimated wire loads.
      - routed logic
    * - Worst hold slack with 5 % derate
      - 0 ns or more
-     - 0.114 ns
+     - 0.115 ns
      - fast Liberty
      - flow
      - routed logic
 
 The project holds rows of its own as well. These are met in the same run: the
-arming cases (0 failed checks), the trip at the earliest arming against one
-50 us later (0.020 %), the trim drift between the ends of the range (-3.45 to
-+2.27 % calibrated cold and tripped hot, -3.89 to +2.04 % the other way, mean
-+-3 sigma of 10 samples), the logic's unconstrained paths (0), the model's
-code sweep as a binding row at tt, ss_cold and ss_hot (-1.55 to -1.83 %), and
-the logic's supply current in test mode at code 8 (0.059 uA against 0.3 uA,
-tt). Two are missed and open in signoff/pending: the whole sensor's current in
-normal mode (0.156 uA against 0.1 uA, tt) and the analog part's (949 nA
-against 300 nA, ff_hot).
-The drawn core alone holds its copy within -2.0 to +4.6 % of 1/32 before trim
-(mean +-3 sigma of 10 samples, extracted).
+arming cases (0 failed checks), CODE 0 flagging 1 uA (0 failed checks),
+VGND's rise at the TEST and RST_N edges while sensing (0.68 mV against
+50 mV), the trip at the earliest arming against one 50 us later (0.008 %),
+the trim drift between the ends of the range (-2.36 to +2.29 % calibrated cold
+and tripped hot, -4.72 to +3.44 % the other way, mean +-3 sigma of 10
+samples), the logic's unconstrained paths (0), the model's code sweep over
+codes 4 to 31 as a binding row at every corner (-1.02 %, ss_hot), the model's
+error over codes 1 to 3 (-6.39 % against 8 %, ff_hot), a whole-sensor trip at
+code 1 (-6.18 %, ff_hot) and the model's agreement with it (-0.23 %), the
+guard's phase margin (64.3 degrees, ss_cold), the current into or out of VGND
+from the switch while sensing at codes 1, 8 and 31 (-24.6 nA against 30 nA,
+ff_hot), and the logic's supply current in test mode at code 8 (0.059 uA
+against 0.3 uA, tt). Two are missed and out of reach after three recorded
+attempts: the whole sensor's current in normal mode (0.160 uA against 0.1 uA,
+tt) and the analog part's (952 nA against 300 nA, ff_hot). The drawn core
+alone holds its copy within -3.1 to +3.6 % of 1/32 before trim (mean +-3 sigma
+of 10 samples, extracted).
 
 Supply current
 --------------
@@ -494,12 +500,22 @@ the decks of ``make datasheet-runs``).
      - 0.296
 
 The domain's own logic must tolerate this rise of its ground while it is
-quiescent.
+quiescent. This record and the decision-time record above were made before
+the isolating switch was halved, which adds up to 5 mV at 186 uA (22.4 mV of
+drop at ss_cold against 17.2 mV), and were not run again. The vgnd row of the
+CI run gives 0.298 V at 48 uA at ss_cold, as before.
 
 .. image:: vgnd.png
 
 Threshold against code and mismatch
 -----------------------------------
+
+The records of this section were made before the middle node's guard and
+the code-following replica, and ``make code-sweep`` and ``make
+model-mismatch`` were not run again since. The model's CI run now gives
+-1.02 to +0.10 % over codes 4 to 31 and down to -6.39 % over codes 1 to 3
+at the four corners, and a whole-sensor trip at code 1 at ff_hot reads
+-6.18 %.
 
 The threshold after calibration was run at every code on the whole sensor at
 tt, with the logic calibrating in every run (``make code-sweep``,

@@ -630,8 +630,8 @@ The supply sweep read the DAC at the wrong codes
 
 The whole CI run took 113 processor minutes
    With the guard, the code-following replica and the new rows, ``make test``
-   took 113.3 processor minutes on a clean clone against 90, where the run
-   before them took 84.8. A whole-sensor time point costs about 16 % more
+   took 113.3 processor minutes on a clean clone against 90, and 104.5 in
+   the next run, where the run before them took 84.8. A whole-sensor time point costs about 16 % more
    with the 47 added devices, trip runs at a reltol of 5e-4, and the model's
    planted fault now reruns the model at four corners. Quiet windows over the
    bias waits of trip, over func's CODE 0 sensing and over the calibration

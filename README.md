@@ -26,37 +26,44 @@ The mirror, the threshold DAC and the comparator carry ratio errors of several p
 
 ## Results
 
-Every figure below is from the last CI run, `.ci/run` on a clean clone with an empty HOME, whose `make test` ran `signoff run signoff/hemtrip.toml` and `signoff run signoff/hemtrip_core.toml`. hemtrip.toml ended SIGNOFF OPEN, with the rows of signoff/pending open, and hemtrip_core.toml SIGNOFF PASS. `make test` took 84.8 processor minutes, 17.8 minutes on 8 cores (87.2 and 83.2 processor minutes in the two runs before it, with the same figures). The sense mirror and the comparator (hemtrip_core) are simulated from their extracted layout, and the other blocks from their schematics with estimated wire loads. The control logic is co-simulated in Icarus in every whole-sensor testbench except idd, which runs its routed netlist on the kit's cells at transistor level, started in the armed state that a gate-level run of the same netlist reaches. doc/datasheet.rst gives the sensor's use, its timing, the supply current against code and the plots, and its electrical table names the testbench of each row.
+Every figure below is from the last CI run, `.ci/run` on a clean clone with an empty HOME, whose `make test` ran `signoff run signoff/hemtrip.toml` and `signoff run signoff/hemtrip_core.toml`. hemtrip.toml ended SIGNOFF OPEN, with the rows of signoff/pending open, and hemtrip_core.toml SIGNOFF PASS. `make test` took 104.5 processor minutes, 21.4 minutes on 8 cores, over the budget of 90 that signoff/pending holds open (113.3 in the run before it, whose trip and drift runs stopped at one sample each). The sense mirror and the comparator (hemtrip_core) are simulated from their extracted layout, and the other blocks from their schematics with estimated wire loads. The control logic is co-simulated in Icarus in every whole-sensor testbench except idd, which runs its routed netlist on the kit's cells at transistor level, started in the armed state that a gate-level run of the same netlist reaches. doc/datasheet.rst gives the sensor's use, its timing, the supply current against code and the plots, and its electrical table names the testbench of each row.
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
 | Function at typical and at every corner (failed checks) | 0 | 0 | every corner |
-| Trip threshold error at code 8 after calibration, mean +-3 sigma of 10 samples | +-8 % | -1.8 to +2.0 % | tt |
-| Trip threshold error at code 8, trim at midscale, mean +-3 sigma (reported) | none | -8.7 to +9.7 % | ss_cold, tt |
+| Trip threshold error at code 8 after calibration, mean +-3 sigma of 10 samples | +-8 % | -2.15 to +1.66 % | ss_hot |
+| Trip threshold error at code 8, trim at midscale, mean +-3 sigma (reported) | none | -8.96 to +11.34 % | ff_hot, ss_cold |
 | Footer drop at 10 mA | 25 mV | 19.1 mV | ss_hot |
 | Virtual-ground rise at 48 uA, code 8 | 0.5 V | 0.30 V | ss_cold |
 | Decision time at 48 uA, code 8 | 5 us | 2.01 us | ss_cold |
 | Clock cycles from reset release to CAL_DONE | 64 | 55 | every corner |
-| Calibrated code against the ideal code | 1 step | 0 steps | every corner |
-| Supply current in test mode at code 8, logic included | 6 uA | 3.04 uA | tt |
+| Calibrated code against the ideal code | 1 step | 1 step | ss_hot (0 elsewhere) |
+| Supply current in test mode at code 8, logic included | 6 uA | 4.35 uA | tt |
 | Opened-footer leakage with VGND at VDD (stretch) | 300 nA | 10.8 nA | ff_hot |
-| Threshold error over codes 4 to 31, model (stretch) | 4 % | +4.27 %, missed | ff_hot |
-| Comparator noise referred to the domain current, estimate from .noise (stretch) | none | 30.6 nA rms | ss_cold |
-| Model against transistors at code 8 | +-3 % | -0.55 % | tt |
+| Threshold error over codes 4 to 31, model (stretch) | 4 % | -1.02 to +0.10 % | ss_hot, ss_cold |
+| Comparator noise referred to the domain current, estimate from .noise (stretch) | none | 35.4 nA rms | ss_cold |
+| Model against transistors at code 8 | +-3 % | -1.29 % | ss_hot |
 | Logic testbench (failed checks) and unknown outputs after reset | 0 | 0 and 0 | no corner |
-| Flow violations, setup and hold slack at slow and fast Liberty with 5 % derate | 0, 0 ns, 0 ns | 0, 18.7 ns, 0.114 ns | no corner |
+| Flow violations, setup and hold slack at slow and fast Liberty with 5 % derate | 0, 0 ns, 0 ns | 0, 18.7 ns, 0.115 ns | no corner |
 | Arming cases of the project (failed checks) | 0 | 0 | every corner |
-| Trip at the earliest arming against one 50 us later (project) | 0.5 % | 0.020 % | ss_hot |
-| Trip error calibrated at 0 C and 1.08 V, tripped at 70 C and 1.32 V, mean +-3 sigma of 10 samples (project) | +-8 % | -3.5 to +2.3 % | ff_hot, tt |
-| Trip error calibrated at 70 C and 1.32 V, tripped at 0 C and 1.08 V, mean +-3 sigma of 10 samples (project) | +-8 % | -3.9 to +2.0 % | ss_cold, ff_hot |
-| Model's code sweep, binding at tt, ss_cold and ss_hot (project) | +-4 % | -1.83 % | ss_hot |
+| CODE 0 flags 1 uA (project, failed checks) | 0 | 0 | every corner |
+| VGND's rise at the TEST and RST_N edges while sensing at 48 uA (project) | 50 mV | 0.68 mV | ff_hot |
+| Trip at the earliest arming against one 50 us later (project) | 0.5 % | 0.008 % | tt |
+| Trip error calibrated at 0 C and 1.08 V, tripped at 70 C and 1.32 V, mean +-3 sigma of 10 samples (project) | +-8 % | -2.36 to +2.29 % | ff_hot |
+| Trip error calibrated at 70 C and 1.32 V, tripped at 0 C and 1.08 V, mean +-3 sigma of 10 samples (project) | +-8 % | -4.72 to +3.44 % | tt |
+| Model's code sweep over codes 4 to 31, binding at every corner (project) | +-4 % | -1.02 % | ss_hot |
+| Model's threshold error over codes 1 to 3 (project) | +-8 % | -6.39 % | ff_hot |
+| Whole-sensor trip at code 1 (project) | +-8 % | -6.18 % | ff_hot |
+| Model against transistors at code 1 (project) | +-3 % | -0.23 % | ff_hot |
+| Phase margin of the middle node's guard, codes 1, 8 and 31 (project) | 60 degrees | 64.3 degrees | ss_cold |
+| Current into or out of VGND from the switch while sensing, codes 1, 8 and 31 (project) | +-30 nA | -24.6 nA | ff_hot |
 | Unconstrained paths of the logic (project) | 0 | 0 | no corner |
 | Logic's supply current in test mode at code 8, CLK running (project) | 0.3 uA | 0.059 uA | tt |
-| Whole sensor's supply current in normal mode, CLK running (project) | 0.1 uA | 0.156 uA, missed | tt |
-| Analog part's supply current in normal mode (project) | 300 nA | 949 nA, missed | ff_hot |
-| Copy ratio error before trim at 32 uA, hemtrip_core alone, mean +-3 sigma of 10 samples | +-15 % | -2.0 to +4.6 % | ss_cold |
+| Whole sensor's supply current in normal mode, CLK running (project) | 0.1 uA | 0.160 uA, out of reach | tt |
+| Analog part's supply current in normal mode (project) | 300 nA | 952 nA, out of reach | ff_hot |
+| Copy ratio error before trim at 32 uA, hemtrip_core alone, mean +-3 sigma of 10 samples | +-15 % | -3.1 to +3.6 % | ff_hot |
 
-The logic's clock passes through the kit's clock gate, which is shut in normal mode, armed and sensing, so with CLK running the logic draws 0.059 uA of the 3.04 uA at code 8, nearly all leakage. In normal mode the whole sensor draws 0.156 uA at tt, against the project's 0.1 uA, and 2.27 uA at ff_hot (`make normal-current`, doc/records/normal_current.csv). Most of the analog part's share is gate tunnelling of the footer devices, which are on in normal mode, and signoff/pending holds both normal-mode rows open. Four planted faults are caught: footer_width_per_finger by footer_drop (1062 mV), sense_edge_on_blank_rising by logic_bench (335 failed checks), dac_bit4_unit_short by the model's code sweep (-6.1 %), and copy_source_strap by LVS of the core. The drift rows come from benches/drift.py, which searches the trim in a transient of its own rather than through the logic and is described in doc/corners.rst with the crossing runs and the blocks' mismatch.
+The logic's clock passes through the kit's clock gate, which is shut in normal mode, armed and sensing, so with CLK running the logic draws 0.059 uA of the 4.35 uA at code 8, nearly all leakage. In normal mode the whole sensor draws 0.160 uA at tt, against the project's 0.1 uA, and 2.28 uA at ff_hot (`make normal-current`, doc/records/normal_current.csv). Most of the analog part's share is gate tunnelling of the footer devices, which are on in normal mode. Both normal-mode rows carry out_of_reach with the records of three attempts (doc/records/attempts/) and stay open in signoff/pending. Four planted faults are caught: footer_width_per_finger by footer_drop (1062 mV), sense_edge_on_blank_rising by logic_bench (335 failed checks), dac_bit4_unit_short by the model's code sweep (-6.2 to -7.1 % at the four corners), and copy_source_strap by LVS of the core. The drift rows come from benches/drift.py, which searches the trim in a transient of its own rather than through the logic and is described in doc/corners.rst with the crossing runs and the blocks' mismatch.
 
 Rows that are not met and block budgets that are missed are listed in `signoff/pending`, which CI prints.
 
