@@ -57,7 +57,6 @@ let thresholds = vector(2)
 
 * 0: search cold, 1: threshold hot with that trim, 2: search hot,
 * 3: threshold cold with that trim
-option method=trap
 let task = 0
 while task le 3
   let direction = floor(task/2)
@@ -107,6 +106,7 @@ while task le 3
     * stopped with 'timestep too small' at the comparator's flip after a 0.5 us
     * step, and another after a 0.2 us step
     let last = 6*bit_time
+    option method=trap
     tran 0.1u $&last 0 0.2u
     let trim = 0
     let bit = 5

@@ -15,9 +15,9 @@ vcal cal_src 0 0
 rcal cal_src cal_on 1k
 
 X1 vdd 0 vgnd sns foot_on iso_on cal_on vbp vbn hemtrip_switch
-* sense diode stand-in, M1's 32 units
-XM1A sns_mid sns 0 0 sg13_lv_nmos w=256u l=4u ng=32
-XM1B sns sns sns_mid 0 sg13_lv_nmos w=512u l=2u ng=32
+* sense diode stand-in
+.include sense_diode.spice
+xsense sns 0 sense_diode
 
 * Bias on its own supply
 .include reference_sink.spice

@@ -19,9 +19,9 @@ bdomain vddd opening_vgnd i = 48u * min(1, max(0, (v(vddd) - v(opening_vgnd)) / 
 cdomain opening_vgnd 0 200p
 vopening opening_src 0 pwl(0 {vdd} 500n {vdd} 502n 0)
 ropening opening_src opening_foot_on 1k
+.include sense_diode.spice
 X2 vdd 0 opening_vgnd opening_sns opening_foot_on iso_on cal_on vbp vbn hemtrip_switch
-XM1A opening_sns_mid opening_sns 0 0 sg13_lv_nmos w=256u l=4u ng=32
-XM1B opening_sns opening_sns opening_sns_mid 0 sg13_lv_nmos w=512u l=2u ng=32
+xsense opening_sns 0 sense_diode
 
 * Loop opening: RSENSE taken to 1e15 ohm and the sense line driven at MID's closed-loop level
 vopen open 0 0 ac 1
@@ -35,16 +35,13 @@ ren en_src en 1k
 xbias bias_vdd vss iref en vbp vcasp vbn vcasn hemtrip_bias
 vvss vss 0 0
 
-* Sense diode stand-in, M1's 32 units, at the thresholds of codes 1, 8 and 31
+* Sense diode stand-ins, at the thresholds of codes 1, 8 and 31
 icode1 0 sense1 4u
-XM1A1 sense1_mid sense1 0 0 sg13_lv_nmos w=256u l=4u ng=32
-XM1B1 sense1 sense1 sense1_mid 0 sg13_lv_nmos w=512u l=2u ng=32
+xsense1 sense1 0 sense_diode
 icode8 0 sense8 32u
-XM1A8 sense8_mid sense8 0 0 sg13_lv_nmos w=256u l=4u ng=32
-XM1B8 sense8 sense8 sense8_mid 0 sg13_lv_nmos w=512u l=2u ng=32
+xsense8 sense8 0 sense_diode
 icode31 0 sense31 124u
-XM1A31 sense31_mid sense31 0 0 sg13_lv_nmos w=256u l=4u ng=32
-XM1B31 sense31 sense31 sense31_mid 0 sg13_lv_nmos w=512u l=2u ng=32
+xsense31 sense31 0 sense_diode
 
 .control
 op

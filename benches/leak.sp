@@ -32,16 +32,14 @@ rbias_en bias_en_src bias_en 1k
 xreference bias_iref 0 reference_pin
 xbias bias_vdd 0 bias_iref bias_en vbp bias_vcasp vbn bias_vcasn hemtrip_bias
 
-* Sense diode stand-in, M1's 32 units, at the thresholds of codes 1, 8 and 31
+* Sense diode stand-in at the thresholds of codes 1, 8 and 31
+.include sense_diode.spice
 icode1 0 sense1 4u
-XM1A1 sense1_mid sense1 0 0 sg13_lv_nmos w=256u l=4u ng=32
-XM1B1 sense1 sense1 sense1_mid 0 sg13_lv_nmos w=512u l=2u ng=32
+xsense1 sense1 0 sense_diode
 icode8 0 sense8 32u
-XM1A8 sense8_mid sense8 0 0 sg13_lv_nmos w=256u l=4u ng=32
-XM1B8 sense8 sense8 sense8_mid 0 sg13_lv_nmos w=512u l=2u ng=32
+xsense8 sense8 0 sense_diode
 icode31 0 sense31 124u
-XM1A31 sense31_mid sense31 0 0 sg13_lv_nmos w=256u l=4u ng=32
-XM1B31 sense31 sense31 sense31_mid 0 sg13_lv_nmos w=512u l=2u ng=32
+xsense31 sense31 0 sense_diode
 
 * Analog part in normal mode on its own supply: footer on, switch, calibration
 * source and bias off, code 8, midscale trim, VGND held at 0 with the domain idle

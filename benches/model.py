@@ -29,8 +29,6 @@ POINT_KEYS = {
     "calibration": ("switch", "calsrc", "dac", "copy", "iref", "sense_voltage"),
     "noise": ("output_noise", "gain", "domain"),
 }
-CODES = range(1, 32)
-
 # Codes whose threshold the blocks deck visits with its own VCASN. Each change
 # of code costs an operating point found by gmin stepping, about a second, so
 # the model interpolates between these.

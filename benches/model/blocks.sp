@@ -75,7 +75,6 @@ setplot const
 
 * Copy, sense current and leakage at the thresholds of the domain codes, each
 * at its own code, with X at the reference and then one step above
-alter vhold dc = $&reference
 dc vsetting @DOMAIN_FIRST@ @DOMAIN_LAST@ 1
 let index = 0
 while index lt length(v(setting))
