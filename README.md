@@ -26,7 +26,7 @@ The mirror, the threshold DAC and the comparator carry ratio errors of several p
 
 ## Results
 
-Every figure below is from the last CI run, `.ci/run` on a clean clone with an empty HOME, whose `make test` ran `signoff run signoff/hemtrip.toml` and `signoff run signoff/hemtrip_core.toml`. hemtrip.toml ended SIGNOFF OPEN, with the rows of signoff/pending open, and hemtrip_core.toml SIGNOFF PASS. `make test` took 104.5 processor minutes, 21.4 minutes on 8 cores, over the budget of 90 that signoff/pending holds open (113.3 in the run before it, whose trip and drift runs stopped at one sample each). The sense mirror and the comparator (hemtrip_core) are simulated from their extracted layout, and the other blocks from their schematics with estimated wire loads. The control logic is co-simulated in Icarus in every whole-sensor testbench except idd, which runs its routed netlist on the kit's cells at transistor level, started in the armed state that a gate-level run of the same netlist reaches. doc/datasheet.rst gives the sensor's use, its timing, the supply current against code and the plots, and its electrical table names the testbench of each row.
+Every figure below is from the last CI run, `.ci/run` on a clean clone with an empty HOME, whose `make test` ran `signoff run signoff/hemtrip.toml` and `signoff run signoff/hemtrip_core.toml`. hemtrip.toml ended SIGNOFF OPEN, with the rows of signoff/pending open, and hemtrip_core.toml SIGNOFF PASS. `make test` took 104.5 processor minutes, 21.4 minutes on 8 cores, over the budget of 90 that signoff/pending holds open. The next clean-clone run, after changes to the testbenches that leave every figure the same, took 114.6, and the run before took 113.3 (its trip and drift runs stopped at one sample each). The sense mirror and the comparator (hemtrip_core) are simulated from their extracted layout, and the other blocks from their schematics with estimated wire loads. The control logic is co-simulated in Icarus in every whole-sensor testbench except idd, which runs its routed netlist on the kit's cells at transistor level, started in the armed state that a gate-level run of the same netlist reaches. doc/datasheet.rst gives the sensor's use, its timing, the supply current against code and the plots, and its electrical table names the testbench of each row.
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
