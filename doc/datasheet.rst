@@ -238,8 +238,21 @@ Calibration and trim load
 The trim t scales the threshold unit by s(t) = 0.75 + t/128 as drawn, so the
 six-bit trim spans 0.75 to 1.242 of the unit in steps of 0.78 % of midscale
 (t = 32, s = 1). Calibration needs 55 clock cycles: 6 of settling, then 8 a
-bit, with the comparator sampled on the last. It lands on the ideal code at
-every corner.
+bit, with the comparator sampled on the last.
+
+The ideal code is the last trim at which the settled comparator reports the
+calibration current above the threshold, as a tester finds it in trim load.
+The cal testbench loads each trim around the searched one and reads the
+comparator 15.5 us later. The trim nearest 64 x IREF can lie one step higher,
+since the search keeps the last trim that the copy wins and the calibration
+source has its own error. The trip threshold error after calibration includes
+both.
+
+The search reads the comparator six clock cycles after each trim change, since
+two of a bit's eight cycles pass through the comparator's synchroniser. In that
+time a copy that wins or loses by a fraction of a step does not carry X across
+the comparator's reference, so the search lands on the ideal code or one step
+from it.
 
 A tester that stores the trim can load it instead. With TRIM_LOAD high when
 RST_N is released, the trim register takes TRIM_I on every clock, and the
@@ -302,10 +315,10 @@ blocks from their schematics with estimated wire loads.
      - every corner
      - cal
      - schematic, extracted core, logic in Icarus
-   * - Calibrated code against the ideal code
+   * - Calibrated code against the ideal code (the last trim that the copy wins at the settled comparator)
      - 1 step
      - 1 step
-     - ss_hot (0 elsewhere)
+     - ss_hot
      - cal
      - schematic, extracted core
    * - Supply current in test mode at code 8, with the logic
@@ -535,11 +548,11 @@ somewhere in the range.
 
 .. image:: threshold_mismatch.png
 
-The comparator's input noise referred to the domain current is 27.9 to
-30.6 nA rms over the four corners (model testbench). It is an estimate from
-.noise at the comparator's input at the trip point, integrated from 1 Hz to
-1 GHz, where flicker noise below 10 kHz sets most of it. Against the 32 uA
-threshold of code 8 it is below 0.1 %.
+The comparator's input noise referred to the domain current is 28.5 nA rms
+at tt to 35.4 nA rms at ss_cold over the four corners of the CI run (model
+testbench). It is an estimate from .noise at the comparator's input at the
+trip point, integrated from 1 Hz to 1 GHz, where flicker noise below 10 kHz
+sets most of it. Against the 32 uA threshold of code 8 it is 0.09 to 0.11 %.
 
 Layout
 ------

@@ -345,3 +345,9 @@ project at the crossing corners with mismatch.
      - New runs are paid for by quiet windows in trip, func and the
        calibration scan.
      - ``make test`` prints its processor time
+   * - G14
+     - The documents named no ideal code for the calibration row and said the
+       search lands on it at every corner.
+     - minor
+     - The datasheet names it and gives the search one step either side.
+     - cal

@@ -37,7 +37,7 @@ Every figure below is from the last CI run, `.ci/run` on a clean clone with an e
 | Virtual-ground rise at 48 uA, code 8 | 0.5 V | 0.30 V | ss_cold |
 | Decision time at 48 uA, code 8 | 5 us | 2.01 us | ss_cold |
 | Clock cycles from reset release to CAL_DONE | 64 | 55 | every corner |
-| Calibrated code against the ideal code | 1 step | 1 step | ss_hot (0 elsewhere) |
+| Calibrated code against the ideal code (the last trim that the copy wins at the settled comparator) | 1 step | 1 step | ss_hot |
 | Supply current in test mode at code 8, logic included | 6 uA | 4.35 uA | tt |
 | Opened-footer leakage with VGND at VDD (stretch) | 300 nA | 10.8 nA | ff_hot |
 | Threshold error over codes 4 to 31, model (stretch) | 4 % | -1.02 to +0.10 % | ss_hot, ss_cold |
